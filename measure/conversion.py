@@ -1,0 +1,53 @@
+"""Conversion gain, supply power and transconductor headroom of a conv run."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import rawfile
+from .spectrum import MeasureError, mean, require_tone, two_tone, window
+
+
+def single_tone(plot, lo, rf, settle):
+    if not rf > lo:
+        raise MeasureError(f"the RF ({rf / 1e6:.4f} MHz) must lie above the LO ({lo / 1e6:.4f} MHz)")
+    time = plot["time"]
+    if_frequency = rf - lo
+    start, stop = window(time, settle, 1.0 / if_frequency)
+    output = require_tone(time, plot["vif"], if_frequency, start, stop, "the IF")
+    rf_at_pins = require_tone(time, plot["vrf"], rf, start, stop, "the RF")
+    lo_start, lo_stop = window(time, start, 1.0 / lo, stop)
+    power = mean(time, plot["isupply"] * plot["vsupply"], lo_start, lo_stop)
+    inside = (time >= start) & (time <= stop)
+    least_vds = min(np.min(plot["vds_m1"][inside]), np.min(plot["vds_m2"][inside]))
+    return {"gain_db": 20 * np.log10(output / rf_at_pins), "power_mw": power * 1e3, "min_vds_gm_v": least_vds}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?", help="raw file (default: conv.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--lo", type=float, required=True, help="LO frequency, Hz")
+    parser.add_argument("--rf", type=float, required=True, help="RF tone, Hz")
+    parser.add_argument("--rf2", type=float, help="second RF tone, Hz, for a two-tone run")
+    parser.add_argument("--settle", type=float, default=0.3e-6, help="start of the measured window, s")
+    args = parser.parse_args(argv)
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "conv.raw")
+    try:
+        plot = rawfile.last(path, "transient")
+        if args.rf2 is None:
+            figures = single_tone(plot, args.lo, args.rf, args.settle)
+        else:
+            result = two_tone(plot["time"], plot["vrf"], plot["vif"], args.lo, args.rf, args.rf2, args.settle)
+            figures = {"gain_db": result.gain_db, "iip3_dbm": result.iip3_dbm, "iip2_dbm": result.iip2_dbm}
+    except (rawfile.RawError, MeasureError, KeyError, OSError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

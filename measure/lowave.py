@@ -1,0 +1,195 @@
+"""Crossing-time shift of each switch pair's LO for every trim code.
+
+One transient of the whole IP settles the LO chain with both codes at 0, then steps pair A through
+the eight codes with pair B at 0, then pair B with pair A at 0. The codes act only on the finals, so
+each step needs only a short wait. Each pair's crossings are taken from its differential gate
+voltage in the second half of each step, as phases of the LO period.
+"""
+
+import argparse
+import csv
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rawfile
+from .startup import crossings
+
+LO = 431.92e6
+CODES = list(range(-4, 4))
+SETTLE = 1.2e-6
+STEP = 80e-9
+EDGE = 1e-9
+
+
+def bits(code):
+    value = code % 8
+    return (value >> 2) & 1, (value >> 1) & 1, value & 1
+
+
+def schedule():
+    """(pair, code, start, stop) of each step, pair A first."""
+    steps, start = [], SETTLE
+    for pair in "ab":
+        for code in CODES:
+            steps.append((pair, code, start, start + STEP))
+            start += STEP
+    return steps
+
+
+def pwl(levels, vdd):
+    """A PWL source text for a list of (start, level) with short edges."""
+    points, previous = [(0.0, levels[0][1])], levels[0][1]
+    for start, level in levels[1:]:
+        if level != previous:
+            points += [(start, previous), (start + EDGE, level)]
+            previous = level
+    return "pwl(" + " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points) + ")"
+
+
+def deck(header, netlist, root, vdd, range_value):
+    sources = []
+    for pair in "ab":
+        for bit in range(3):
+            levels = [(0.0, 0)]
+            for step_pair, code, start, _ in schedule():
+                levels.append((start, bits(code)[2 - bit] if step_pair == pair else 0))
+            sources.append(f"Vt{pair}{bit} t{pair}{bit}_src 0 {pwl(levels, vdd)}\nRt{pair}{bit} t{pair}{bit}_src t{pair}{bit} 1k")
+    stop = schedule()[-1][3]
+    return f"""LO driver waveforms for every trim code
+.include {header}
+.include {netlist}
+.include {root}/circuits/tansy_mixer.spice
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 {range_value * vdd}
+Rrfp rfp_c 0 100
+Rrfn rfn_c 0 100
+Crfp rfp_c rfp 10p
+Crfn rfn_c rfn 10p
+Vlop lop_src 0 sin(0 0.3 {LO} 0 0 0)
+Vlon lon_src 0 sin(0 0.3 {LO} 0 0 180)
+Rlop lop_src lop 50
+Rlon lon_src lon 50
+{chr(10).join(sources)}
+xdut rfp rfn lop lon ifp ifn iref range ta2 ta1 ta0 tb2 tb1 tb0 vdd 0 tansy_mixer
+Cifp ifp 0 1p
+Cifn ifn 0 1p
+.save v(xdut.loap) v(xdut.loan) v(xdut.lobp) v(xdut.lobn)
+.tran 10p {stop:.4e} {SETTLE - 0.1e-6:.4e} 10p
+.control
+run
+let pair_a = v(xdut.loap) - v(xdut.loan)
+let pair_b = v(xdut.lobn) - v(xdut.lobp)
+write lowave.raw time pair_a pair_b
+.endc
+.end
+"""
+
+
+def circular_mean(phases):
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases))))
+    return angle / (2 * np.pi)
+
+
+def wrap(phase):
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+def measure(time, waves, steps, frequency=LO):
+    """Rows of (pair, code, rise shift ps, fall shift ps, duty) against the same pair's code 0."""
+    period = 1.0 / frequency
+    found = {}
+    for pair, code, start, stop in steps:
+        inside = (time >= (start + stop) / 2) & (time <= stop)
+        values = waves[pair][inside]
+        span = time[inside]
+        rises = crossings(span, values, 0.0, True)
+        falls = crossings(span, values, 0.0, False)
+        if len(rises) < 4 or len(falls) < 4:
+            raise ValueError(f"pair {pair} does not switch at code {code}")
+        duty = np.mean(values > 0)
+        found[pair, code] = (circular_mean(rises * frequency), circular_mean(falls * frequency), duty)
+    rows = []
+    for pair, code, _, _ in steps:
+        if (pair, 0) not in found:
+            raise ValueError(f"pair {pair} has no step at code 0")
+        rise, fall, duty = found[pair, code]
+        rise0, fall0, duty0 = found[pair, 0]
+        rows.append((pair, code, wrap(rise - rise0) * period * 1e12, wrap(fall - fall0) * period * 1e12, duty - duty0))
+    return rows
+
+
+def monotonic(values):
+    steps = np.diff(values)
+    return bool(np.all(steps > 0) or np.all(steps < 0))
+
+
+def plot(table, picture):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(table) as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise ValueError(f"{table} holds no rows")
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for pair, marker in (("a", "o"), ("b", "s")):
+        mine = [row for row in rows if row["pair"] == pair]
+        codes = [int(row["code"]) for row in mine]
+        shift = [(float(row["fall_shift_ps"]) - float(row["rise_shift_ps"])) / 2 for row in mine]
+        axis.plot(codes, shift, marker=marker, label=f"pair {pair.upper()}")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("crossing shift (ps)")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw", help="read this raw file in place of simulating")
+    parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot a table written by a run")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot(*args.plot)
+        return 0
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if args.raw:
+            raw = Path(args.raw)
+        else:
+            vdd, range_value = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_RANGE", "1"))
+            text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(), vdd, range_value)
+            (folder / "lowave.sp").write_text(text)
+            run = subprocess.run(["ngspice", "-b", "lowave.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+            (folder / "lowave.log").write_text(run.stdout + run.stderr)
+            if run.returncode != 0:
+                raise ValueError(f"ngspice failed; see {folder / 'lowave.log'}")
+            raw = folder / "lowave.raw"
+        plot = rawfile.last(raw, "transient")
+        rows = measure(plot["time"], {"a": plot["pair_a"], "b": plot["pair_b"]}, schedule())
+    except (rawfile.RawError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"lowave: {error}", file=sys.stderr)
+        return 1
+    with open(folder / "lowave.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["pair", "code", "rise_shift_ps", "fall_shift_ps", "duty_change"])
+        writer.writerows(rows)
+    for pair in "ab":
+        mine = [row for row in rows if row[0] == pair]
+        for _, code, rise, fall, duty in mine:
+            label = f"m{-code}" if code < 0 else f"p{code}"
+            print(f"shift_{pair}_{label}_ps = {(fall - rise) / 2:.4g}")
+        print(f"monotonic_{pair} = {int(monotonic([(fall - rise) / 2 for _, _, rise, fall, _ in mine]))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

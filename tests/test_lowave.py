@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+import make_twotone
+from measure import lowave
+
+PERIOD = 1 / lowave.LO
+
+
+def differential(time, shifts):
+    """A trapezoid-free differential LO whose high time grows by 2 * shift seconds during each step."""
+    phase = (time / PERIOD) % 1.0
+    waves = {}
+    for pair in "ab":
+        half = np.zeros_like(time)
+        for step_pair, code, start, stop in lowave.schedule():
+            inside = (time >= start) & (time < stop) & (step_pair == pair)
+            half[inside] = shifts[pair](code) / PERIOD
+        # high from (0.25 - half) to (0.75 + half) of each period, with 50 ps linear edges
+        distance = np.minimum(phase - (0.25 - half), (0.75 + half) - phase) * PERIOD
+        waves[pair] = np.clip(distance / 50e-12, -1.0, 1.0)
+    return waves
+
+
+def rows_for(shifts):
+    time = np.arange(lowave.SETTLE - 0.1e-6, lowave.schedule()[-1][3], 1e-12)
+    return lowave.measure(time, differential(time, shifts), lowave.schedule())
+
+
+def test_known_shifts_per_code():
+    rows = rows_for({"a": lambda code: 1e-12 * code, "b": lambda code: 0.125e-12 * code})
+    for pair, code, rise, fall, duty in rows:
+        expected = (1.0 if pair == "a" else 0.125) * code
+        assert (fall - rise) / 2 == pytest.approx(expected, abs=0.02)
+        assert rise == pytest.approx(-expected, abs=0.02)
+    assert lowave.monotonic([(fall - rise) / 2 for pair, _, rise, fall, _ in rows if pair == "a"])
+
+
+def test_non_monotonic_code_is_found():
+    rows = rows_for({"a": lambda code: 1e-12 * (code if code >= 0 else -code - 8), "b": lambda code: 0.0})
+    assert not lowave.monotonic([(fall - rise) / 2 for pair, _, rise, fall, _ in rows if pair == "a"])
+
+
+def test_bits_are_twos_complement():
+    assert [lowave.bits(code) for code in (-4, -1, 0, 3)] == [(1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 1)]
+
+
+def test_pair_that_stops_switching_fails():
+    time = np.arange(lowave.SETTLE - 0.1e-6, lowave.schedule()[-1][3], 1e-12)
+    waves = differential(time, {"a": lambda code: 0.0, "b": lambda code: 0.0})
+    waves["b"] = np.ones_like(time)
+    with pytest.raises(ValueError):
+        lowave.measure(time, waves, lowave.schedule())
+
+
+def test_truncated_raw_fails(tmp_path):
+    time = np.arange(0, 1e-7, 1e-11)
+    make_twotone.write_raw(tmp_path / "lowave.raw", {"time": time, "pair_a": np.sin(time), "pair_b": np.cos(time)})
+    (tmp_path / "cut.raw").write_bytes((tmp_path / "lowave.raw").read_bytes()[:-80])
+    assert lowave.main(["--raw", str(tmp_path / "cut.raw")]) != 0
