@@ -1,11 +1,14 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON := build/venv/bin/python
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 SIGNOFF := signoff
 CONFIG := signoff/tansy_mixer.toml
 RANGE ?= hi
 CORNERS := tt,slow_cold,fast_hot
 range_value = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 
-.PHONY: all venv typ corners noise lowave test check clean
+.PHONY: all venv typ corners noise lowave variants test check clean
 
 all: check
 
@@ -22,16 +25,24 @@ typ: venv
 
 corners: venv
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNERS) --at range=$(range_value) | tee runs/corners_$(RANGE).txt
-	$(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 20 --at range=$(range_value) | tee runs/mismatch_$(RANGE).txt
+	-$(SIGNOFF) sim --out build/corners $(CONFIG) conv --corner $(CORNERS) --at range=$(range_value) | tee runs/corners_$(RANGE).txt
+	-$(SIGNOFF) sim --out build/mismatch $(CONFIG) conv --corner tt --samples 20 --at range=$(range_value) | tee runs/mismatch_$(RANGE).txt
 
 noise: venv
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNERS) --at range=1
 
 lowave: venv
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) lowave --corner tt
-	$(PYTHON) -m measure.lowave_plot build/signoff/tansy_mixer.sim.lowave runs
+	$(SIGNOFF) sim --out build/lowave $(CONFIG) lowave --corner tt | tee runs/lowave_tt.txt
+	cp build/lowave/spec/lowave/tt/lowave.csv runs/lowave_tt.csv
+	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv runs/lowave_tt.png
+
+# LATE IREF, LATE LO AND LO ABSENT
+variants: venv
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/variants_iref $(CONFIG) startup --corner $(CORNERS) --at iref_start=500e-9 | tee runs/variants.txt
+	-$(SIGNOFF) sim --out build/variants_lo $(CONFIG) startup --corner $(CORNERS) --at lo_start=500e-9 | tee -a runs/variants.txt
+	-$(SIGNOFF) sim --out build/variants_idle $(CONFIG) idle conv --corner $(CORNERS) --at range=0,1 | tee -a runs/variants.txt
 
 # TESTS AND SIGN-OFF
 test: venv
@@ -41,7 +52,7 @@ check: test
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config 2>&1 | tee build/signoff_run.log; \
+		$(SIGNOFF) run $$config 2>&1 | tee build/signoff_run.log || true; \
 		tail -n 1 build/signoff_run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \

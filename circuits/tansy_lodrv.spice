@@ -3,33 +3,33 @@
 .subckt tansy_lodrv_bias IBLO NB NS VDD VSS
 XMREF IBLO IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high density keeps the final starve devices small
 XMPN NB IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pre-driver and final pull-down reference
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ final pull-down reference
 XMPS NS IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low density, so the squarer starve keeps headroom at fast_hot
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squarer and pre-driver sink reference
 .ends
 
 * SQUARER
-* Starved on the pull-down only, so there is no dead band and the feedback
-* resistor holds it at a point of full gain. FB is brought out so that the loop
-* testbench can break the bias loop.
+* A PMOS stage on a constant sink, self-biased by the feedback resistor. The
+* NMOS switch of a plain inverter was dropped because Vtn + |Vtp| exceeds VDD
+* at slow_cold, where it left the stage near 1 uA in weak inversion. FB is
+* brought out so that the loop testbench can break the bias loop.
 .subckt tansy_lodrv_squarer LO IN FB OUT NS VDD VSS
-.param wp=2 lp=0.25 lr=100
+.param wp=2 lp=0.25 ws=4 lr=100
 XC1 IN LO sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ bias near 0.45 VDD at tt
-XMN OUT IN S VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMS S NS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
-XR1 OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l={lr} $ 100 kohm, well above the output resistance
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMS OUT NS VSS VSS sky130_fd_pr__nfet_01v8 w={ws} l=0.5 nf=1 ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)} $ 20 uA
+XR1 OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l={lr} $ 100 kohm
 .ends
 
 * PRE-DRIVER
-* The short PMOS against a small NMOS switch puts the trip point above the
-* squarer bias, so with no LO the output rests high and the gates rest low.
-* The NMOS starve bounds the crowbar current.
+* A scaled copy of the squarer, so its trip point tracks the squarer bias over
+* process. The PMOS is twice the squarer's and the sink 2.75 times, so with no
+* LO the PMOS carries 40 uA into a 55 uA sink and the output rests low. Must be
+* biased from NS, the squarer's own sink line, to keep that ratio.
 .subckt tansy_lodrv_predrv IN OUT NB VDD VSS
-.param wp=2 lp=0.15 ws=20 wn=1.4
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf=2 ad={wp/2*0.29} as={2*wp/2*0.29} pd={2*(wp/2+0.29)} ps={4*(wp/2+0.29)}
-XMN OUT IN S VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMS S NB VSS VSS sky130_fd_pr__nfet_01v8 w={ws} l=0.15 nf=2 ad={ws/2*0.29} as={2*ws/2*0.29} pd={2*(ws/2+0.29)} ps={4*(ws/2+0.29)} $ starve near 400 uA, sets the final rise
+.param wp=4 lp=0.25 ws=11
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMS OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w={ws} l=0.5 nf=1 ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)} $ 55 uA
 .ends
 
 * TRIM COMPLEMENT
@@ -48,8 +48,8 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 
 * main stack
 XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ pull-up about 1.5x the pull-down
-XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad={3*0.29} as={2*3*0.29} pd={2*(3+0.29)} ps={4*(3+0.29)}
-XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad={1.5*0.29} as={2*1.5*0.29} pd={2*(1.5+0.29)} ps={4*(1.5+0.29)}
+XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad={2*0.29} as={2*2*0.29} pd={2*(2+0.29)} ps={4*(2+0.29)} $ small, loads the class-A pre-driver
+XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad={1*0.29} as={2*1*0.29} pd={2*(1+0.29)} ps={4*(1+0.29)}
 XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve
 
 * pull-up legs
@@ -80,8 +80,8 @@ XBIAS IBLO NB NS VDD VSS tansy_lodrv_bias
 * squarers and pre-drivers
 XSQP LOP INP INP SQP NS VDD VSS tansy_lodrv_squarer
 XSQN LON INN INN SQN NS VDD VSS tansy_lodrv_squarer
-XPDP SQP PDP NB VDD VSS tansy_lodrv_predrv
-XPDN SQN PDN NB VDD VSS tansy_lodrv_predrv
+XPDP SQP PDP NS VDD VSS tansy_lodrv_predrv
+XPDN SQN PDN NS VDD VSS tansy_lodrv_predrv
 Cwpdp PDP VSS 5f $ wire estimate
 Cwpdn PDN VSS 5f $ wire estimate
 

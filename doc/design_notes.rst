@@ -16,3 +16,26 @@ Load
   PMOS. Both devices were lengthened to L = 0.5 um, which brings it to 4 pA.
 - **Bypass switch resistance.** A 20 um PMOS bypass gave 165 ohm and RL of 6.87 kohm at hi. Widening it
   to 30 um gives 97 ohm at tt and keeps RL within 2% of its resistor value at every corner.
+
+Core
+----
+
+- **Switches in triode.** The first quad used W 36 um and then W 16 um switches at L 0.15 um to meet
+  the plan's Vgs budget at slow_cold. With the LO swinging rail to rail, the on switch's Vds is its
+  Vgs less the load drop of 0.7 to 0.82 V, so a low-Vgs switch sits in triode and stops commutating.
+  Gain at lo fell to 11.4 dB at tt with W 36 um and to 5.4 dB with W 16 um at ss, 85 C, 1.62 V with
+  res high (block bench with an ideal trapezoid LO). The switches are now W 4 um, L 0.25 um, which gives
+  15.5 dB at tt lo and 11.0 dB at that crossing in the same bench. The plan's budget of Vgs at Id/2 of
+  0.65 V or less cannot hold together with its 0.7 V load drop, so headroom is judged by the least Vds
+  of M1 and M2 over the LO period instead. Each gate is now about 5 fF, well under the 40 fF budget.
+- **PMOS mirror starved.** The replica feed mirror at W 4 um, L 2 um needed about 1.4 V of Vsg, and its
+  gate sat at 0.15 V at slow_cold. It was widened to W 16 um, L 1 um.
+- **Tail current 6% low.** The reference diode sat at 0.67 V while TAIL sits near 0.21 V, and the
+  legs' output conductance took 6% of the current. The diode now closes through 37 kohm of res_high_po,
+  which holds its drain near the level of TAIL.
+- **TAIL at 0.30 V at lo with a fixed replica current.** The replica's current is now steered. 3 uA
+  always flows into VB, and 7 uA goes to VB at hi and to the tail-level resistor at lo, so TAIL stays
+  near 0.21 V in both ranges.
+- **Replica on a resistor.** A replica fed by a current source and standing on a saturated tail unit
+  leaves the node between them undefined. The replica stands on a 20 kohm res_high_po instead, which sets
+  TAIL about 0.21 V.

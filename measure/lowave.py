@@ -129,7 +129,7 @@ def monotonic(values):
     return bool(np.all(steps > 0) or np.all(steps < 0))
 
 
-def plot(table, picture):
+def draw(table, picture):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -158,7 +158,7 @@ def main(argv=None):
     parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot a table written by a run")
     args = parser.parse_args(argv)
     if args.plot:
-        plot(*args.plot)
+        draw(*args.plot)
         return 0
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

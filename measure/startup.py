@@ -76,11 +76,15 @@ def main(argv=None):
     parser.add_argument("raw", nargs="?", help="raw file (default: startup.raw in $SIGNOFF_DIR)")
     parser.add_argument("--ramp-end", type=float, required=True, help="end of the supply ramp, s")
     args = parser.parse_args(argv)
+    # a late LO or IREF, as the deck's parameters lo_start and iref_start, moves the start of the count
+    late_lo = float(os.environ.get("SIGNOFF_LO_START", 0))
+    late_iref = float(os.environ.get("SIGNOFF_IREF_START", 0))
+    start = max(args.ramp_end, late_lo, late_iref + args.ramp_end)
     path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.raw")
     try:
         plot = rawfile.last(path, "transient")
         supply = float(plot["vsupply"][-1])
-        seconds = settle_time(plot["time"], {name: plot[name] for name in GATES}, supply, args.ramp_end)
+        seconds = settle_time(plot["time"], {name: plot[name] for name in GATES}, supply, start)
     except NeverSettles as reason:
         print(f"startup: no figure, because {reason}")
         return 0

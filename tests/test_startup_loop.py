@@ -119,3 +119,17 @@ def test_loop_prints_nothing_without_crossing(tmp_path, capsys):
     assert " = " not in capsys.readouterr().out
     (tmp_path / "cut.raw").write_bytes((tmp_path / "loop.raw").read_bytes()[:-64])
     assert loop.main([str(tmp_path / "cut.raw")]) != 0
+
+
+def test_late_lo_moves_the_start_of_the_count(tmp_path, capsys, monkeypatch):
+    time, found = waves([0.8e-6] * 4, stop=3.8e-6)
+    vectors = {"time": time, "vsupply": np.full_like(time, VDD)} | found
+    make_twotone.write_raw(tmp_path / "startup.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_LO_START", "600e-9")
+    assert startup.main([str(tmp_path / "startup.raw"), "--ramp-end", "100e-9"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("settle_ns = ")[1]) == pytest.approx(200, abs=3)
+    monkeypatch.setenv("SIGNOFF_LO_START", "0")
+    monkeypatch.setenv("SIGNOFF_IREF_START", "500e-9")
+    assert startup.main([str(tmp_path / "startup.raw"), "--ramp-end", "100e-9"]) == 0
+    assert float(capsys.readouterr().out.split("settle_ns = ")[1]) == pytest.approx(200, abs=3)
