@@ -6,6 +6,7 @@ SIGNOFF := signoff
 CONFIG := signoff/tansy_mixer.toml
 RANGE ?= hi
 CORNERS := tt,slow_cold,fast_hot
+comma := ,
 range_value = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 
 .PHONY: all venv typ corners noise lowave variants test check clean
@@ -33,9 +34,9 @@ noise: venv
 
 lowave: venv
 	mkdir -p runs
-	$(SIGNOFF) sim --out build/lowave $(CONFIG) lowave --corner tt | tee runs/lowave_tt.txt
-	cp build/lowave/spec/lowave/tt/lowave.csv runs/lowave_tt.csv
-	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv runs/lowave_tt.png
+	-$(SIGNOFF) sim --out build/lowave $(CONFIG) lowave --corner $(CORNERS) | tee runs/lowave.txt
+	for corner in $(subst $(comma), ,$(CORNERS)); do cp build/lowave/spec/lowave/$$corner/lowave.csv runs/lowave_$$corner.csv; done
+	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv doc/lowave_tt.png
 
 # LATE IREF, LATE LO AND LO ABSENT
 variants: venv

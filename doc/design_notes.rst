@@ -39,3 +39,22 @@ Core
 - **Replica on a resistor.** A replica fed by a current source and standing on a saturated tail unit
   leaves the node between them undefined. The replica stands on a 20 kohm res_high_po instead, which sets
   TAIL about 0.21 V.
+
+LO driver
+---------
+
+- **Duty of 60 to 80% with the pre-driver trip below the squarer bias.** With the LO running, the mean
+  of the squarer's clipped output rises 0.1 to 0.28 V above its resting bias, away from a trip point
+  placed below it. The trip point now lies above the bias, so the pre-driver rests low with no LO and
+  the gates rest at VDD.
+- **Phase margin of 53.9 degrees at fast_hot.** The first pre-driver's trip point did not track the
+  squarer's bias, so at fast_hot it sat at mid-rail with no LO (734 uA drawn, gates at 1.3 to 1.4 V)
+  and loaded the squarer with a Miller capacitance that put a second pole near 60 MHz. The pre-driver
+  is now a scaled copy of the squarer (PMOS twice as wide on a sink 2.75 times as strong), so its trip
+  point follows the squarer's bias over process and it rests at a rail. The margin is now above 90
+  degrees at every corner (loop bench).
+- **Squarer near 1 uA at slow_cold.** Vtn + |Vtp| exceeds 1.62 V at slow_cold, so the first squarer, an
+  inverter starved at its NMOS, ran in weak inversion and barely swung. It is now a PMOS gain stage on
+  a constant 20 uA sink, which also made a 0.2 V LO switch the chain at slow_cold.
+- **Flat trim step between codes -1 and 0.** One enable-switch size for every leg dropped more voltage
+  in leg 4 and broke the binary weights. Each enable switch now scales with its leg.

@@ -83,12 +83,43 @@ Cifn ifn 0 1p
 .tran 10p {stop:.4e} {SETTLE - 0.1e-6:.4e} 10p
 .control
 run
-let pair_a = v(xdut.loap) - v(xdut.loan)
-let pair_b = v(xdut.lobn) - v(xdut.lobp)
-write lowave.raw time pair_a pair_b
+let loap = v(xdut.loap)
+let loan = v(xdut.loan)
+let lobp = v(xdut.lobp)
+let lobn = v(xdut.lobn)
+write lowave.raw time loap loan lobp lobn
 .endc
 .end
 """
+
+
+def edges(time, gates, start, stop, vdd, frequency=LO):
+    """Mean 10-90% rise and fall of the four gates as shares of the LO period, their duty, and the
+    level at which the two gates of each pair cross, as a share of VDD, over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    span = time[inside]
+    period = 1.0 / frequency
+    rises, falls, duties = [], [], []
+    for values in gates.values():
+        wave = values[inside]
+        for going, begin, end, found in ((True, 0.1, 0.9, rises), (False, 0.9, 0.1, falls)):
+            first = crossings(span, wave, begin * vdd, going)
+            second = crossings(span, wave, end * vdd, going)
+            spans = [second[second > early][0] - early for early in first if np.any(second > early)]
+            spans = [value for value in spans if value < period / 2]
+            if len(spans) < 4:
+                raise ValueError("a gate does not swing from 10% to 90% of VDD")
+            found.append(np.mean(spans) / period)
+        duties.append(np.mean(wave > vdd / 2))
+    levels = {}
+    for pair, (one, other) in (("a", ("loap", "loan")), ("b", ("lobn", "lobp"))):
+        difference = gates[one][inside] - gates[other][inside]
+        places = np.concatenate([crossings(span, difference, 0.0, True), crossings(span, difference, 0.0, False)])
+        if len(places) < 4:
+            raise ValueError(f"the gates of pair {pair} do not cross")
+        levels[pair] = float(np.mean(np.interp(places, span, gates[one][inside]))) / vdd
+    return {"rise_share": float(np.mean(rises)), "fall_share": float(np.mean(falls)), "duty": float(np.mean(duties)),
+            "cross_a_share": levels["a"], "cross_b_share": levels["b"]}
 
 
 def circular_mean(phases):
@@ -174,7 +205,10 @@ def main(argv=None):
                 raise ValueError(f"ngspice failed; see {folder / 'lowave.log'}")
             raw = folder / "lowave.raw"
         plot = rawfile.last(raw, "transient")
-        rows = measure(plot["time"], {"a": plot["pair_a"], "b": plot["pair_b"]}, schedule())
+        gates = {name: plot[name] for name in ("loap", "loan", "lobp", "lobn")}
+        vdd = float(os.environ.get("SIGNOFF_VDD", 0)) or float(max(np.max(wave) for wave in gates.values()))
+        shape = edges(plot["time"], gates, SETTLE - 60e-9, SETTLE, vdd)
+        rows = measure(plot["time"], {"a": gates["loap"] - gates["loan"], "b": gates["lobn"] - gates["lobp"]}, schedule())
     except (rawfile.RawError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"lowave: {error}", file=sys.stderr)
         return 1
@@ -182,6 +216,8 @@ def main(argv=None):
         writer = csv.writer(stream)
         writer.writerow(["pair", "code", "rise_shift_ps", "fall_shift_ps", "duty_change"])
         writer.writerows(rows)
+    for name, value in shape.items():
+        print(f"{name} = {value:.4g}")
     for pair in "ab":
         mine = [row for row in rows if row[0] == pair]
         for _, code, rise, fall, duty in mine:

@@ -55,6 +55,41 @@ def test_pair_that_stops_switching_fails():
 
 def test_truncated_raw_fails(tmp_path):
     time = np.arange(0, 1e-7, 1e-11)
-    make_twotone.write_raw(tmp_path / "lowave.raw", {"time": time, "pair_a": np.sin(time), "pair_b": np.cos(time)})
+    make_twotone.write_raw(tmp_path / "lowave.raw", {"time": time, "loap": np.sin(time), "loan": np.cos(time), "lobp": np.sin(time), "lobn": np.cos(time)})
     (tmp_path / "cut.raw").write_bytes((tmp_path / "lowave.raw").read_bytes()[:-80])
     assert lowave.main(["--raw", str(tmp_path / "cut.raw")]) != 0
+
+
+def trapezoid(time, rise, fall, delay=0.0):
+    """A 0 to VDD trapezoid of the LO period whose 0-100% edges are rise and fall shares of the period,
+    high for half the period measured at mid-swing."""
+    vdd = 1.8
+    phase = ((time - delay) / PERIOD) % 1.0
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - 0.5) / fall, 0, 1)
+    wave = np.where(phase < 0.5, up, 1 - down)
+    # centre the high time on the mid-swing points
+    return vdd * wave
+
+
+def test_edges_of_known_trapezoids():
+    time = np.arange(0, 200e-9, 0.5e-12)
+    rise, fall = 0.06, 0.10
+    gates = {"loap": trapezoid(time, rise, fall), "lobp": trapezoid(time, rise, fall),
+             "loan": trapezoid(time, rise, fall, PERIOD / 2), "lobn": trapezoid(time, rise, fall, PERIOD / 2)}
+    shape = lowave.edges(time, gates, 50e-9, 200e-9, 1.8)
+    assert shape["rise_share"] == pytest.approx(0.8 * rise, abs=0.002)
+    assert shape["fall_share"] == pytest.approx(0.8 * fall, abs=0.002)
+    # the rising gate meets the falling one where u / rise = 1 - u / fall from their own starts
+    assert shape["cross_a_share"] == pytest.approx(fall / (rise + fall), abs=0.01)
+    assert shape["cross_b_share"] == pytest.approx(fall / (rise + fall), abs=0.01)
+    # mid-swing high time is 0.5 - rise/2 + fall/2 of the period
+    assert shape["duty"] == pytest.approx(0.5 - rise / 2 + fall / 2, abs=0.005)
+
+
+def test_edges_need_full_swing():
+    time = np.arange(0, 200e-9, 0.5e-12)
+    gates = {name: 0.5 * trapezoid(time, 0.06, 0.1, delay) for name, delay in
+             (("loap", 0), ("lobp", 0), ("loan", PERIOD / 2), ("lobn", PERIOD / 2))}
+    with pytest.raises(ValueError):
+        lowave.edges(time, gates, 50e-9, 200e-9, 1.8)
