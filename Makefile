@@ -9,7 +9,7 @@ CORNERS := tt,slow_cold,fast_hot
 comma := ,
 range_value = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 
-.PHONY: all venv typ corners noise lowave variants test check clean
+.PHONY: all venv typ corners noise lowave crossings variants test check clean
 
 all: check
 
@@ -37,6 +37,14 @@ lowave: venv
 	-$(SIGNOFF) sim --out build/lowave $(CONFIG) lowave --corner $(CORNERS) | tee runs/lowave.txt
 	for corner in $(subst $(comma), ,$(CORNERS)); do cp build/lowave/spec/lowave/$$corner/lowave.csv runs/lowave_$$corner.csv; done
 	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv doc/lowave_tt.png
+
+# CROSSINGS OF THE SPECIFIED RANGES
+# ss with res low and ff with res high need corners of their own and are not run here.
+crossings: venv
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/cross_sshot $(CONFIG) conv loop --corner slow_cold --at temp=85 --at range=0,1 | tee runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_fflow $(CONFIG) conv loop --corner fast_hot --at vdd=1.62 --at range=0,1 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_lo $(CONFIG) conv --corner slow_cold,fast_hot --at vlo=0.2,0.5 --at range=1 | tee -a runs/crossings.txt
 
 # LATE IREF, LATE LO AND LO ABSENT
 variants: venv

@@ -2,7 +2,7 @@ tansy-mixer conversion gain and supply power
 
 * DEFAULTS FOR A RUN BY HAND
 .param vdd=1.8 range=1 code_a=0 code_b=0
-.param flo=431.92e6 frf=433.92e6 rsource=200
+.param flo=431.92e6 frf=433.92e6 rsource=200 vlo=0.3
 .param vrf={sqrt(8*rsource*1e-3*10**(-40/10))}
 
 .include ../circuits/tansy_mixer.spice
@@ -34,8 +34,8 @@ Crfp rfp_c rfp 10p
 Crfn rfn_c rfn 10p
 
 * LO, 0.3 V PEAK PER SIDE FROM 50 OHM
-Vlop lop_src 0 sin(0 0.3 {flo} 0 0 0)
-Vlon lon_src 0 sin(0 0.3 {flo} 0 0 180)
+Vlop lop_src 0 sin(0 {vlo} {flo} 0 0 0)
+Vlon lon_src 0 sin(0 {vlo} {flo} 0 0 180)
 Rlop lop_src lop 50
 Rlon lon_src lon 50
 

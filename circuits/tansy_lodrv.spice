@@ -40,11 +40,13 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 
 * FINAL WITH TRIM LEGS
 * Ux are active-low enables of the pull-up legs and Dx active-high enables of
-* the pull-down legs. Leg 0 is a unit leg used to build the base of Iu - 4d or
-* Id - 3d without a second device size. The trim step d is set by wlu, llu,
-* wld and lld. Each enable switch scales with its leg, because one shared
-* size drops more voltage in leg 4 and breaks the binary weights.
-.subckt tansy_lodrv_final IN OUT PB NB U4 U2 U1 U0 D4 D2 D1 D0 VDD VSS wu=36 wd=9 wlu=0.42 llu=0.5 wld=0.42 lld=0.5
+* the pull-down legs. Leg 0 is a unit leg that builds the base of Iu - 4d or
+* Id - 3d. A unit leg is nu (pull-up) or nd (pull-down) fingers of 0.42 um.
+* The enable switch sits between the rail and the leg, so every leg drain stays
+* on VU or VD whatever the code. A switch on the starve-node side would hang
+* the leg's drain and channel charge on VU or VD with the code, and that charge,
+* not the leg current, would set most of the step.
+.subckt tansy_lodrv_final IN OUT PB NB U4 U2 U1 U0 D4 D2 D1 D0 VDD VSS wu=36 wd=9 nu=1 nd=1 llu=0.5 lld=0.5 wsu=0.42 wsd=0.42
 
 * main stack
 XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ pull-up about 1.5x the pull-down
@@ -53,24 +55,24 @@ XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad={1*0.29} as={2*1*0
 XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve
 
 * pull-up legs
-XMU4 U4S PB VDD VDD sky130_fd_pr__pfet_01v8 w={4*wlu} l={llu} nf=4 ad={2*wlu*0.29} as={3*wlu*0.29} pd={4*(wlu+0.29)} ps={6*(wlu+0.29)}
-XEU4 VU U4 U4S VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=4 ad={2*0.84*0.29} as={3*0.84*0.29} pd={4*(0.84+0.29)} ps={6*(0.84+0.29)}
-XMU2 U2S PB VDD VDD sky130_fd_pr__pfet_01v8 w={2*wlu} l={llu} nf=2 ad={wlu*0.29} as={2*wlu*0.29} pd={2*(wlu+0.29)} ps={4*(wlu+0.29)}
-XEU2 VU U2 U2S VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad={0.84*0.29} as={2*0.84*0.29} pd={2*(0.84+0.29)} ps={4*(0.84+0.29)}
-XMU1 U1S PB VDD VDD sky130_fd_pr__pfet_01v8 w={wlu} l={llu} nf=1 ad={wlu*0.29} as={wlu*0.29} pd={2*(wlu+0.29)} ps={2*(wlu+0.29)}
-XEU1 VU U1 U1S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-XMU0 U0S PB VDD VDD sky130_fd_pr__pfet_01v8 w={wlu} l={llu} nf=1 ad={wlu*0.29} as={wlu*0.29} pd={2*(wlu+0.29)} ps={2*(wlu+0.29)}
-XEU0 VU U0 U0S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XMU4 VU PB U4S VDD sky130_fd_pr__pfet_01v8 w={4*nu*0.42} l={llu} nf={4*nu} ad={floor((4*nu+1)/2)*0.1218} as={(floor(4*nu/2)+1)*0.1218} pd={floor((4*nu+1)/2)*1.42} ps={(floor(4*nu/2)+1)*1.42}
+XEU4 U4S U4 VDD VDD sky130_fd_pr__pfet_01v8 w={4*wsu} l=0.15 nf=1 ad={4*wsu*0.29} as={4*wsu*0.29} pd={2*(4*wsu+0.29)} ps={2*(4*wsu+0.29)}
+XMU2 VU PB U2S VDD sky130_fd_pr__pfet_01v8 w={2*nu*0.42} l={llu} nf={2*nu} ad={floor((2*nu+1)/2)*0.1218} as={(floor(2*nu/2)+1)*0.1218} pd={floor((2*nu+1)/2)*1.42} ps={(floor(2*nu/2)+1)*1.42}
+XEU2 U2S U2 VDD VDD sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 nf=1 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)}
+XMU1 VU PB U1S VDD sky130_fd_pr__pfet_01v8 w={nu*0.42} l={llu} nf={nu} ad={floor((nu+1)/2)*0.1218} as={(floor(nu/2)+1)*0.1218} pd={floor((nu+1)/2)*1.42} ps={(floor(nu/2)+1)*1.42}
+XEU1 U1S U1 VDD VDD sky130_fd_pr__pfet_01v8 w={wsu} l=0.15 nf=1 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)}
+XMU0 VU PB U0S VDD sky130_fd_pr__pfet_01v8 w={nu*0.42} l={llu} nf={nu} ad={floor((nu+1)/2)*0.1218} as={(floor(nu/2)+1)*0.1218} pd={floor((nu+1)/2)*1.42} ps={(floor(nu/2)+1)*1.42}
+XEU0 U0S U0 VDD VDD sky130_fd_pr__pfet_01v8 w={wsu} l=0.15 nf=1 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)}
 
 * pull-down legs
-XMD4 D4S NB VSS VSS sky130_fd_pr__nfet_01v8 w={4*wld} l={lld} nf=4 ad={2*wld*0.29} as={3*wld*0.29} pd={4*(wld+0.29)} ps={6*(wld+0.29)}
-XED4 VD D4 D4S VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad={2*0.42*0.29} as={3*0.42*0.29} pd={4*(0.42+0.29)} ps={6*(0.42+0.29)}
-XMD2 D2S NB VSS VSS sky130_fd_pr__nfet_01v8 w={2*wld} l={lld} nf=2 ad={wld*0.29} as={2*wld*0.29} pd={2*(wld+0.29)} ps={4*(wld+0.29)}
-XED2 VD D2 D2S VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad={0.42*0.29} as={2*0.42*0.29} pd={2*(0.42+0.29)} ps={4*(0.42+0.29)}
-XMD1 D1S NB VSS VSS sky130_fd_pr__nfet_01v8 w={wld} l={lld} nf=1 ad={wld*0.29} as={wld*0.29} pd={2*(wld+0.29)} ps={2*(wld+0.29)}
-XED1 VD D1 D1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD0 D0S NB VSS VSS sky130_fd_pr__nfet_01v8 w={wld} l={lld} nf=1 ad={wld*0.29} as={wld*0.29} pd={2*(wld+0.29)} ps={2*(wld+0.29)}
-XED0 VD D0 D0S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4 VD NB D4S VSS sky130_fd_pr__nfet_01v8 w={4*nd*0.42} l={lld} nf={4*nd} ad={floor((4*nd+1)/2)*0.1218} as={(floor(4*nd/2)+1)*0.1218} pd={floor((4*nd+1)/2)*1.42} ps={(floor(4*nd/2)+1)*1.42}
+XED4 D4S D4 VSS VSS sky130_fd_pr__nfet_01v8 w={4*wsd} l=0.15 nf=1 ad={4*wsd*0.29} as={4*wsd*0.29} pd={2*(4*wsd+0.29)} ps={2*(4*wsd+0.29)}
+XMD2 VD NB D2S VSS sky130_fd_pr__nfet_01v8 w={2*nd*0.42} l={lld} nf={2*nd} ad={floor((2*nd+1)/2)*0.1218} as={(floor(2*nd/2)+1)*0.1218} pd={floor((2*nd+1)/2)*1.42} ps={(floor(2*nd/2)+1)*1.42}
+XED2 D2S D2 VSS VSS sky130_fd_pr__nfet_01v8 w={2*wsd} l=0.15 nf=1 ad={2*wsd*0.29} as={2*wsd*0.29} pd={2*(2*wsd+0.29)} ps={2*(2*wsd+0.29)}
+XMD1 VD NB D1S VSS sky130_fd_pr__nfet_01v8 w={nd*0.42} l={lld} nf={nd} ad={floor((nd+1)/2)*0.1218} as={(floor(nd/2)+1)*0.1218} pd={floor((nd+1)/2)*1.42} ps={(floor(nd/2)+1)*1.42}
+XED1 D1S D1 VSS VSS sky130_fd_pr__nfet_01v8 w={wsd} l=0.15 nf=1 ad={wsd*0.29} as={wsd*0.29} pd={2*(wsd+0.29)} ps={2*(wsd+0.29)}
+XMD0 VD NB D0S VSS sky130_fd_pr__nfet_01v8 w={nd*0.42} l={lld} nf={nd} ad={floor((nd+1)/2)*0.1218} as={(floor(nd/2)+1)*0.1218} pd={floor((nd+1)/2)*1.42} ps={(floor(nd/2)+1)*1.42}
+XED0 D0S D0 VSS VSS sky130_fd_pr__nfet_01v8 w={wsd} l=0.15 nf=1 ad={wsd*0.29} as={wsd*0.29} pd={2*(wsd+0.29)} ps={2*(wsd+0.29)}
 .ends
 
 * LO DRIVER
@@ -96,8 +98,8 @@ XIB0 TRIMB0 B0N VDD VSS tansy_lodrv_inv
 * finals
 * The chain inverts three times, so the gates in LOP phase hang on the LON
 * side. LOAP and LOBN take the skew +c, LOAN and LOBP the skew -c.
-XFAP PDN LOAP IBLO NB TRIMA2 A1N A0N VDD TRIMA2 A1N A0N VDD VDD VSS tansy_lodrv_final
-XFAN PDP LOAN IBLO NB A2N TRIMA1 TRIMA0 VSS A2N TRIMA1 TRIMA0 VSS VDD VSS tansy_lodrv_final
-XFBN PDP LOBN IBLO NB TRIMB2 B1N B0N VDD TRIMB2 B1N B0N VDD VDD VSS tansy_lodrv_final llu=4 lld=4
-XFBP PDN LOBP IBLO NB B2N TRIMB1 TRIMB0 VSS B2N TRIMB1 TRIMB0 VSS VDD VSS tansy_lodrv_final llu=4 lld=4
+XFAP PDN LOAP IBLO NB TRIMA2 A1N A0N VDD TRIMA2 A1N A0N VDD VDD VSS tansy_lodrv_final nu=8 nd=8 wsu=0.84 wsd=1.68 wu=34.6 wd=3.2 $ mains narrowed by the leg current at code 0
+XFAN PDP LOAN IBLO NB A2N TRIMA1 TRIMA0 VSS A2N TRIMA1 TRIMA0 VSS VDD VSS tansy_lodrv_final nu=8 nd=8 wsu=0.84 wsd=1.68 wu=34.6 wd=3.2
+XFBN PDP LOBN IBLO NB TRIMB2 B1N B0N VDD TRIMB2 B1N B0N VDD VDD VSS tansy_lodrv_final llu=0.75 lld=0.75 wd=9.3 $ length sets the fine step near an eighth of pair A
+XFBP PDN LOBP IBLO NB B2N TRIMB1 TRIMB0 VSS B2N TRIMB1 TRIMB0 VSS VDD VSS tansy_lodrv_final llu=0.75 lld=0.75 wd=9.3
 .ends
