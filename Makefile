@@ -42,8 +42,9 @@ lowave: venv
 # ss with res low and ff with res high need corners of their own and are not run here.
 crossings: venv
 	mkdir -p runs
-	-$(SIGNOFF) sim --out build/cross_sshot $(CONFIG) conv loop --corner slow_cold --at temp=85 --at range=0,1 | tee runs/crossings.txt
-	-$(SIGNOFF) sim --out build/cross_fflow $(CONFIG) conv loop --corner fast_hot --at vdd=1.62 --at range=0,1 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_sshot $(CONFIG) conv --corner slow_cold --at temp=85 --at range=0,1 | tee runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_fflow $(CONFIG) conv --corner fast_hot --at vdd=1.62 --at range=0,1 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_loop $(CONFIG) loop startup --corner slow_cold,fast_hot --at temp=85 --at vdd=1.62 | tee -a runs/crossings.txt
 	-$(SIGNOFF) sim --out build/cross_lo $(CONFIG) conv --corner slow_cold,fast_hot --at vlo=0.2,0.5 --at range=1 | tee -a runs/crossings.txt
 
 # LATE IREF, LATE LO AND LO ABSENT

@@ -6,6 +6,9 @@ XMPN NB IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ final pull-down reference
 XMPS NS IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squarer and pre-driver sink reference
+* The sink line must be decoupled. Without it the finals' edges kick NS through
+* the shared mirrors, and with no LO the chain oscillates near 125 MHz.
+XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 .ends
 
 * SQUARER

@@ -58,3 +58,19 @@ LO driver
   a constant 20 uA sink, which also made a 0.2 V LO switch the chain at slow_cold.
 - **Flat trim step between codes -1 and 0.** One enable-switch size for every leg dropped more voltage
   in leg 4 and broke the binary weights. Each enable switch now scales with its leg.
+- **Pair B's trim step as large as pair A's.** Each trim leg had its enable switch between the leg and
+  the starve node, so an enabled leg hung its drain and channel charge on that node, and the charge
+  dumped into the output at each edge set most of the step. With the legs' current turned off and the
+  switches still toggled, 40% of the step remained (0.24 ps of 0.62 ps at tt, block deck), and pair B's
+  longer legs carried more charge than pair A's. The enable switches now sit between the rail and the
+  leg, so every leg drain stays on the starve node whatever the code and the step follows the leg
+  current. Pair A's unit is eight fingers of 0.42 um at L 0.5 um and pair B's one finger at L 0.75 um,
+  which gives a step ratio of 0.107 at tt and slow_cold and 0.091 at fast_hot (lowave bench).
+- **Device of zero width.** A subcircuit parameter named sd collided with the kit's instance parameter
+  sd and gave a device of zero width. The parameters are now wsu and wsd.
+- **Oscillation near 125 MHz with the LO absent.** The whole-IP idle bench showed the four gates
+  swinging from rail to rail with the LO sources silent, though the driver alone with an ideal IBLO
+  rested at a rail. The finals' edges kicked the shared bias lines, and the ripple on NS moved the
+  squarer's sink current enough to flip the pre-driver, whose trip point lies only a little above the
+  squarer's bias. A 0.5 pF MIM from NS to VSS in the bias block stops it. The gates now rest at VDD at
+  tt, slow_cold and fast_hot, and the idle power at lo is 0.46 mW at tt against 0.60 mW running.
