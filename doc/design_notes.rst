@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met on the way is kept here with its cause and fix. Figures name the bench and
-corner that gave them.
+corner that gave them. A "block bench" is a scratch testbench of one block from the design phase,
+which is not kept in the project. The other benches are the project's own.
 
 Load
 ----

@@ -43,8 +43,9 @@ covering test or run is in the project today.
        corner of the lock.
      - serious
      - Budget of 0.78 V there, RL near 6.8 kohm at hi, case on the crossing list.
-     - block run of tansy_load at that crossing (0.825 V at hi); whole-IP crossing run not yet made
-     - partly
+     - ``make crossings``: conv at slow_cold moved to 85 C gives 10.20 dB at hi and min_vds_gm_v of 0.16 V
+       (runs/crossings.txt); the load alone gives an IF common mode of 0.825 V there
+     - yes
    * - 5
      - The power budget used 170 uA for 0.35 pF switched at 1.8 V and 431.92 MHz (it is 272 uA) and left out
        crowbar current.
@@ -57,15 +58,17 @@ covering test or run is in the project today.
        starve current, about 2 mA.
      - serious
      - Pre-driver trip point about 0.1 V from the squarer's bias point, so the chain rests at a rail.
-     - conv with the LO absent, recorded
-     - no
+     - ``make variants``: the idle bench rests the four gates at VDD at every corner, 0.46 mW against
+       0.61 mW running at tt lo (runs/variants.txt)
+     - yes
    * - 7
      - A squarer starved on both sides has a dead band about 0.6 V wide at fast_hot, so a 0.2 V LO does not
        switch it.
      - serious
      - Squarer starved on one side only, gain of 10 or more at its bias point.
-     - row lo_stability at every corner; LO at 0.2 and 0.5 V peak, recorded
-     - partly
+     - row lo_stability at every corner; ``make crossings`` runs conv with the LO at 0.2 and 0.5 V peak at
+       slow_cold and fast_hot, all switching (runs/crossings.txt)
+     - yes
    * - 8
      - A noise bench with coupling capacitors sees the 20 kohm bias resistors and the flicker noise of the
        RF side at the IF, about 19 dB.
@@ -87,8 +90,9 @@ covering test or run is in the project today.
      - serious
      - Post scripts print no figure when the condition is never met. The steady duty comes from the last
        20% of a run of at least three times the limit.
-     - rows lo_startup and lo_stability, and the tests of their scripts; late IREF and LO variants not yet made
-     - partly
+     - rows lo_startup and lo_stability, the tests of their scripts, and ``make variants`` with IREF or the
+       LO arriving 500 ns late (runs/variants.txt)
+     - yes
    * - 11
      - CI margin was thin, 89 to 114 core-minutes against about 100.
      - minor
