@@ -78,8 +78,9 @@ def element_powers(plot, row):
             base = re.sub(r"[._]1overf$", "", key)
             powers.setdefault(base, [0.0, 0.0])[1] = value
             continue
-        parts = key.split(".")
-        if key.startswith("onoise.m.") and parts[-1] in ("id", "igb", "igd", "igs", "rd", "rs", "rg") or re.match(r"rb\w\w$", parts[-1]):
+        part = key.split(".")[-1]
+        # a MOS lists its parts after its total, a resistor its thermal part beside its total
+        if key.startswith("onoise.m.") and (part in ("id", "igb", "igd", "igs", "rd", "rs", "rg") or re.fullmatch(r"rb\w\w", part)):
             continue
         if key.endswith("_thermal"):
             continue
