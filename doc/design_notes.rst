@@ -66,7 +66,9 @@ LO driver
   longer legs carried more charge than pair A's. The enable switches now sit between the rail and the
   leg, so every leg drain stays on the starve node whatever the code and the step follows the leg
   current. Pair A's unit is eight fingers of 0.42 um at L 0.5 um and pair B's one finger at L 0.75 um,
-  which gives a step ratio of 0.107 at tt and slow_cold and 0.091 at fast_hot (lowave bench).
+  which gave a step ratio of 0.107 at tt in the lowave bench before the sink line was decoupled. After
+  that fix the recorded ``make lowave`` run gives 0.095 at tt, 0.079 at slow_cold and 0.093 at fast_hot
+  (runs/lowave.txt), short of one eighth, so the weights stay open.
 - **Device of zero width.** A subcircuit parameter named sd collided with the kit's instance parameter
   sd and gave a device of zero width. The parameters are now wsu and wsd.
 - **Oscillation near 125 MHz with the LO absent.** The whole-IP idle bench showed the four gates
