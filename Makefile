@@ -4,12 +4,15 @@ PYTHON := build/venv/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 SIGNOFF := signoff
 CONFIG := signoff/tansy_mixer.toml
+CROSSINGS := benches/crossings.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RANGE ?= hi
 CORNERS := tt,slow_cold,fast_hot
+TONES := --lo 431.92e6 --rf 433.92e6 --rf2 434.32e6
 comma := ,
 range_value = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 
-.PHONY: all venv typ corners noise lowave crossings variants test check clean
+.PHONY: all venv layout core layout-picture typ corners noise lowave trim-reach twotone im2 crossings variants test check clean
 
 all: check
 
@@ -20,35 +23,56 @@ build/venv/stamp: requirements.txt
 
 venv: build/venv/stamp
 
+# DRAWN CORE
+# Magic exits 0 even when the script stops on an error, so the old GDS is removed first and the log is read.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/tansy_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tansy_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	! grep -q '^Error' build/layout/magic.log
+	test -s build/layout/tansy_core.gds
+
+core: venv layout
+	$(SIGNOFF) run signoff/tansy_core.toml
+
+layout-picture: layout
+	$${PYTHON_EXE:-python3} layout/tansy_core_picture.py
+
 # MAIN JOB
-typ: venv
+typ: venv layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at range=$(range_value)
 
-corners: venv
+# The slow_cold samples run in hi only, where the least Vds of M1 and M2 is smallest.
+corners: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/corners $(CONFIG) conv --corner $(CORNERS) --at range=$(range_value) | tee runs/corners_$(RANGE).txt
 	-$(SIGNOFF) sim --out build/mismatch $(CONFIG) conv --corner tt --samples 20 --at range=$(range_value) | tee runs/mismatch_$(RANGE).txt
+	if [ $(RANGE) = hi ]; then $(SIGNOFF) sim --out build/mismatch_cold $(CONFIG) conv --corner slow_cold --samples 20 --at range=1 | tee runs/mismatch_cold_hi.txt || true; fi
 
-noise: venv
-	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNERS) --at range=1
+noise: venv layout
+	mkdir -p runs
+	$(SIGNOFF) sim --out build/noise $(CONFIG) noise --corner $(CORNERS) --at range=1 | tee runs/noise.txt
 
-lowave: venv
+lowave: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/lowave $(CONFIG) lowave --corner $(CORNERS) | tee runs/lowave.txt
 	for corner in $(subst $(comma), ,$(CORNERS)); do cp build/lowave/spec/lowave/$$corner/lowave.csv runs/lowave_$$corner.csv; done
 	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv doc/lowave_tt.png
 
-# CROSSINGS OF THE SPECIFIED RANGES
-# ss with res low and ff with res high need corners of their own and are not run here.
-crossings: venv
+# LINEARITY AND IM2 ON TRANSISTORS
+twotone: venv layout
 	mkdir -p runs
-	-$(SIGNOFF) sim --out build/cross_sshot $(CONFIG) conv --corner slow_cold --at temp=85 --at range=0,1 | tee runs/crossings.txt
-	-$(SIGNOFF) sim --out build/cross_fflow $(CONFIG) conv --corner fast_hot --at vdd=1.62 --at range=0,1 | tee -a runs/crossings.txt
-	-$(SIGNOFF) sim --out build/cross_loop $(CONFIG) loop startup --corner slow_cold,fast_hot --at temp=85 --at vdd=1.62 | tee -a runs/crossings.txt
-	-$(SIGNOFF) sim --out build/cross_lo $(CONFIG) conv --corner slow_cold,fast_hot --at vlo=0.2,0.5 --at range=1 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/twotone $(CONFIG) twotone --corner $(CORNERS) --at range=1 | tee runs/twotone.txt
+	-$(SIGNOFF) sim --out build/twotone_cross $(CROSSINGS) twotone --corner ss_reshigh_hot --at range=1 | tee -a runs/twotone.txt
+
+# Three samples at code 0, one step of each pair and both steps, in hi at tt
+im2: venv layout
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/im2 $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0,1 | tee build/im2_sim.txt
+	$(PYTHON) -m measure.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
 
 # LATE IREF, LATE LO AND LO ABSENT
-variants: venv
+variants: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/variants_iref $(CONFIG) startup --corner $(CORNERS) --at iref_start=500e-9 | tee runs/variants.txt
 	-$(SIGNOFF) sim --out build/variants_lo $(CONFIG) startup --corner $(CORNERS) --at lo_start=500e-9 | tee -a runs/variants.txt
@@ -58,7 +82,7 @@ variants: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \

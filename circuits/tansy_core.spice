@@ -12,10 +12,4 @@ XTAIL IREF RANGE TAIL VB IBLO VDD VSS tansy_tail
 XRBP RFP VB VSS sky130_fd_pr__res_high_po w=0.69 l=50 $ 24 kohm
 XRBN RFN VB VSS sky130_fd_pr__res_high_po w=0.69 l=50 $ 24 kohm
 
-* WIRE LOADS
-Cwd1 D1 VSS 10f $ wire estimate
-Cwd2 D2 VSS 10f $ wire estimate
-Cwtail TAIL VSS 15f $ wire estimate
-Cwvb VB VSS 10f $ wire estimate
-
 .ends tansy_core

@@ -1,0 +1,134 @@
+"""IM2 of transistor two-tone runs as phasors, and what one trim step of each pair does to it.
+
+The runs are those of `signoff sim ... twotone --samples N --at code_a=0,1 --at code_b=0,1`: every
+sample at code 0 and at one step of each pair. The IM2 tone at the beat of the two RF tones is taken
+as a phasor against the phase of that beat at the RF pins, so runs with the same sources compare.
+For each sample the change per code of each pair is a phasor, and the best code pair is the one whose
+linear prediction leaves the least IM2.
+"""
+
+import argparse
+import cmath
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import rawfile
+from .spectrum import MeasureError, _common_period, dbm_200, floor, phasor, require_tone, window
+
+CODES = range(-4, 4)
+NAME = re.compile(r"code_a_(?P<a>-?\d+)(?:\.0)?_code_b_(?P<b>-?\d+)(?:\.0)?.*?(?:_sample_(?P<sample>\d+))?$")
+
+
+@dataclass
+class Run:
+    im2: complex        # IF volts at the beat, phase against the RF beat
+    fundamental: float  # mean IF amplitude of the two tones
+    rf: float           # mean RF amplitude of the two tones at the pins
+    floor: float        # median IF amplitude between products
+
+    def iip2_dbm(self, im2=None):
+        level = max(abs(self.im2 if im2 is None else im2), self.floor)
+        return dbm_200(self.rf) + 20 * math.log10(self.fundamental / level)
+
+
+def read_run(path, lo, rf1, rf2, settle):
+    plot = rawfile.last(path, "transient")
+    time, rf, out = plot["time"], plot["vrf"], plot["vif"]
+    if not lo < rf1 < rf2:
+        raise MeasureError(f"tones must be ordered LO < RF1 < RF2, not {lo / 1e6:.4f}, {rf1 / 1e6:.4f}, {rf2 / 1e6:.4f} MHz")
+    if1, if2 = rf1 - lo, rf2 - lo
+    common = _common_period(if1, if2)
+    start, stop = window(time, settle, 2 * common)
+    tones = [require_tone(time, out, f, start, stop, "the IF", share=0.2) for f in (if1, if2)]
+    inputs = [phasor(time, rf, f, start, stop) for f in (rf1, rf2)]
+    for value, f in zip(inputs, (rf1, rf2)):
+        require_tone(time, rf, f, start, stop, "the RF", share=0.2)
+    beat = inputs[1] * inputs[0].conjugate()
+    im2 = phasor(time, out, rf2 - rf1, start, stop) / (beat / abs(beat))
+    return Run(im2, float(np.mean(tones)), float(np.mean([abs(value) for value in inputs])),
+               floor(time, out, start, stop, 1.0 / common, 3 * if2))
+
+
+def collect(folder, raw_name, lo, rf1, rf2, settle):
+    """{sample: {(code_a, code_b): Run}} from the run folders below folder."""
+    found = {}
+    for path in sorted(Path(folder).glob(f"*/{raw_name}")):
+        match = NAME.search(path.parent.name)
+        if not match:
+            raise MeasureError(f"{path.parent.name} does not name its codes")
+        sample = int(match["sample"] or 0)
+        found.setdefault(sample, {})[int(match["a"]), int(match["b"])] = read_run(path, lo, rf1, rf2, settle)
+    if not found:
+        raise MeasureError(f"no {raw_name} below {folder}")
+    return found
+
+
+@dataclass
+class Sample:
+    untrimmed_dbm: float
+    step_a: complex
+    step_b: complex
+    angle_deg: float      # of pair B's step against pair A's
+    weight: float         # |step B| / |step A|
+    codes: tuple
+    trimmed_dbm: float
+    superposition: float  # |P11 - (P00 + step A + step B)| / |P00|, nan without the run at (1, 1)
+
+
+def analyse(runs):
+    """One sample's runs at (0, 0), (1, 0) and (0, 1), and (1, 1) if present."""
+    for key in ((0, 0), (1, 0), (0, 1)):
+        if key not in runs:
+            raise MeasureError(f"the run at codes {key} is missing")
+    base = runs[0, 0]
+    step_a = runs[1, 0].im2 - base.im2
+    step_b = runs[0, 1].im2 - base.im2
+    if abs(step_a) == 0 or abs(step_b) == 0:
+        raise MeasureError("a trim step leaves the IM2 exactly unchanged")
+    left = {(a, b): base.im2 + a * step_a + b * step_b for a in CODES for b in CODES}
+    codes = min(left, key=lambda key: abs(left[key]))
+    superposition = math.nan
+    if (1, 1) in runs:
+        superposition = abs(runs[1, 1].im2 - (base.im2 + step_a + step_b)) / abs(base.im2)
+    angle = math.degrees(cmath.phase(step_b / step_a))
+    return Sample(base.iip2_dbm(), step_a, step_b, angle, abs(step_b) / abs(step_a), codes,
+                  base.iip2_dbm(left[codes]), superposition)
+
+
+def report(samples):
+    lines = ["sample  IIP2 code 0  step A (uV, deg)   step B (uV, deg)   B/A    angle  codes (A, B)  IIP2 predicted  superposition"]
+    for number, result in sorted(samples.items()):
+        def polar(value):
+            return f"{abs(value) * 1e6:7.3f} {math.degrees(cmath.phase(value)):7.1f}"
+        lines.append(f"{number:6d}  {result.untrimmed_dbm:8.2f} dBm  {polar(result.step_a)}    {polar(result.step_b)}    "
+                     f"{result.weight:5.3f}  {result.angle_deg:6.1f}  {result.codes[0]:+d}, {result.codes[1]:+d}        "
+                     f"{result.trimmed_dbm:8.2f} dBm   {result.superposition:.3f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the bench's folder of runs, e.g. build/im2/spec/twotone")
+    parser.add_argument("--raw", default="twotone.raw", help="raw file name in each run folder")
+    parser.add_argument("--lo", type=float, required=True)
+    parser.add_argument("--rf", type=float, required=True)
+    parser.add_argument("--rf2", type=float, required=True)
+    parser.add_argument("--settle", type=float, default=0.3e-6)
+    args = parser.parse_args(argv)
+    try:
+        runs = collect(args.folder, args.raw, args.lo, args.rf, args.rf2, args.settle)
+        samples = {number: analyse(mine) for number, mine in runs.items()}
+    except (MeasureError, rawfile.RawError, KeyError, OSError) as error:
+        print(f"im2_trim: {error}", file=sys.stderr)
+        return 1
+    print(report(samples))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
