@@ -5,6 +5,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 SIGNOFF := signoff
 CONFIG := signoff/tansy_mixer.toml
 CROSSINGS := benches/crossings.toml
+CROSS_CORNERS := ss_reslow_hot,ff_reshigh_hot,ss_reshigh_hot,ff_hot_lowvdd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RANGE ?= hi
 CORNERS := tt,slow_cold,fast_hot
@@ -12,7 +13,7 @@ TONES := --lo 431.92e6 --rf 433.92e6 --rf2 434.32e6
 comma := ,
 range_value = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 
-.PHONY: all venv layout core layout-picture typ corners noise lowave trim-reach twotone im2 crossings variants test check clean
+.PHONY: all venv layout core layout-picture typ corners noise lowave lodrv-duty trim-reach twotone im2 crossings variants test check clean
 
 all: check
 
@@ -59,6 +60,16 @@ lowave: venv layout
 	for corner in $(subst $(comma), ,$(CORNERS)); do cp build/lowave/spec/lowave/$$corner/lowave.csv runs/lowave_$$corner.csv; done
 	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv doc/lowave_tt.png
 
+# LO CHAIN MATCHING AND PAIR A'S REACH OVER 40 SAMPLES
+lodrv-duty: venv layout
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/lodrv $(CONFIG) lodrv --corner tt --samples 40 | tee runs/lodrv_duty.txt
+
+trim-reach: venv layout
+	mkdir -p runs
+	$(SIGNOFF) sim --out build/trim_reach $(CONFIG) lodrv --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach.log
+	$(PYTHON) -m measure.trim_reach build/trim_reach/spec/lodrv | tee runs/trim_reach.txt
+
 # LINEARITY AND IM2 ON TRANSISTORS
 twotone: venv layout
 	mkdir -p runs
@@ -70,6 +81,14 @@ im2: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/im2 $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0,1 | tee build/im2_sim.txt
 	$(PYTHON) -m measure.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
+
+# CROSSINGS OF THE SPECIFIED RANGES
+crossings: venv layout
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/cross_conv $(CROSSINGS) conv --corner $(CROSS_CORNERS) --at range=0,1 | tee runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_codes $(CROSSINGS) conv --corner $(CROSS_CORNERS) --at range=0,1 --at code_a=-4,3 --at code_b=-4,3 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_loop $(CROSSINGS) startup loop --corner $(CROSS_CORNERS) | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_lo $(CONFIG) conv --corner slow_cold,fast_hot --at vlo=0.2,0.5 --at range=0,1 | tee -a runs/crossings.txt
 
 # LATE IREF, LATE LO AND LO ABSENT
 variants: venv layout

@@ -44,7 +44,7 @@ xdut rfp rfn lop lon ifp ifn iref range ta2 ta1 ta0 tb2 tb1 tb0 vdd 0 tansy_mixe
 Cifp ifp 0 1p
 Cifn ifn 0 1p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.xgm.s1) v(xdut.xcore.xgm.s2)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.s1) v(xdut.xcore.s2)
 .tran 20p 1.3u 0 20p
 
 .control
@@ -53,8 +53,8 @@ let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 let isupply = -i(vdd)
 let vsupply = v(vdd)
-let vds_m1 = v(xdut.xcore.d1) - v(xdut.xcore.xgm.s1)
-let vds_m2 = v(xdut.xcore.d2) - v(xdut.xcore.xgm.s2)
+let vds_m1 = v(xdut.xcore.d1) - v(xdut.xcore.s1)
+let vds_m2 = v(xdut.xcore.d2) - v(xdut.xcore.s2)
 write conv.raw time vif vrf isupply vsupply vds_m1 vds_m2
 .endc
 .end

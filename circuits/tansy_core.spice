@@ -4,7 +4,7 @@
 
 .subckt tansy_core RFP RFN LOAP LOAN LOBP LOBN IFP IFN IREF RANGE IBLO VDD VSS
 
-XGM RFP RFN D1 D2 TAIL VSS tansy_gm
+XGM RFP RFN D1 D2 S1 S2 TAIL VSS tansy_gm
 XQUAD D1 D2 LOAP LOAN LOBP LOBN IFP IFN VSS tansy_quad
 XTAIL IREF RANGE TAIL VB IBLO VDD VSS tansy_tail
 

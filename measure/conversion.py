@@ -27,13 +27,14 @@ def single_tone(plot, lo, rf, settle):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file (default: conv.raw in $SIGNOFF_DIR)")
+    parser.add_argument("raw", nargs="?", help="raw file (default: conv.raw, or twotone.raw with --rf2, in $SIGNOFF_DIR)")
     parser.add_argument("--lo", type=float, required=True, help="LO frequency, Hz")
     parser.add_argument("--rf", type=float, required=True, help="RF tone, Hz")
     parser.add_argument("--rf2", type=float, help="second RF tone, Hz, for a two-tone run")
     parser.add_argument("--settle", type=float, default=0.3e-6, help="start of the measured window, s")
     args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "conv.raw")
+    default = "conv.raw" if args.rf2 is None else "twotone.raw"
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
     try:
         plot = rawfile.last(path, "transient")
         if args.rf2 is None:

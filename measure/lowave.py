@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rawfile
+from .lodrv import timing
 from .startup import crossings
 
 LO = 431.92e6
@@ -110,7 +111,7 @@ def edges(time, gates, start, stop, vdd, frequency=LO):
             if len(spans) < 4:
                 raise ValueError("a gate does not swing from 10% to 90% of VDD")
             found.append(np.mean(spans) / period)
-        duties.append(np.mean(wave > vdd / 2))
+        duties.append(timing(span, wave - vdd / 2, start, stop, frequency)[2])
     levels = {}
     for pair, (one, other) in (("a", ("loap", "loan")), ("b", ("lobn", "lobp"))):
         difference = gates[one][inside] - gates[other][inside]
@@ -122,36 +123,28 @@ def edges(time, gates, start, stop, vdd, frequency=LO):
             "cross_a_share": levels["a"], "cross_b_share": levels["b"]}
 
 
-def circular_mean(phases):
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases))))
-    return angle / (2 * np.pi)
-
-
 def wrap(phase):
     return (phase + 0.5) % 1.0 - 0.5
 
 
 def measure(time, waves, steps, frequency=LO):
-    """Rows of (pair, code, rise shift ps, fall shift ps, duty) against the same pair's code 0."""
+    """Rows of (pair, code, rise shift ps, fall shift ps, duty change) against the same pair's code 0.
+    The duty is taken from the crossing phases, never from a count of samples, because ngspice's time
+    grid is uneven."""
     period = 1.0 / frequency
     found = {}
     for pair, code, start, stop in steps:
-        inside = (time >= (start + stop) / 2) & (time <= stop)
-        values = waves[pair][inside]
-        span = time[inside]
-        rises = crossings(span, values, 0.0, True)
-        falls = crossings(span, values, 0.0, False)
-        if len(rises) < 4 or len(falls) < 4:
-            raise ValueError(f"pair {pair} does not switch at code {code}")
-        duty = np.mean(values > 0)
-        found[pair, code] = (circular_mean(rises * frequency), circular_mean(falls * frequency), duty)
+        try:
+            found[pair, code] = timing(time, waves[pair], (start + stop) / 2, stop, frequency)
+        except ValueError as error:
+            raise ValueError(f"pair {pair} does not switch at code {code}: {error}") from error
     rows = []
     for pair, code, _, _ in steps:
         if (pair, 0) not in found:
             raise ValueError(f"pair {pair} has no step at code 0")
         rise, fall, duty = found[pair, code]
         rise0, fall0, duty0 = found[pair, 0]
-        rows.append((pair, code, wrap(rise - rise0) * period * 1e12, wrap(fall - fall0) * period * 1e12, duty - duty0))
+        rows.append((pair, code, wrap(rise - rise0) * period * 1e12, wrap(fall - fall0) * period * 1e12, wrap(duty - duty0)))
     return rows
 
 

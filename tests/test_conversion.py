@@ -129,3 +129,13 @@ def test_raw_written_by_ngspice(tmp_path, capsys):
     assert values["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
     assert values["iip2_dbm"] == pytest.approx(expected["iip2_dbm"], abs=0.2)
     assert values["iip3_dbm"] == pytest.approx(expected["iip3_dbm"], abs=0.2)
+
+
+def test_two_tone_reads_its_own_file_from_the_run_folder(cases, tmp_path, monkeypatch, capsys):
+    (tmp_path / "twotone.raw").write_bytes((cases / "twotone.raw").read_bytes())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, values = run(["--lo", str(LO), "--rf", str(RF1), "--rf2", str(RF2)], capsys)
+    assert code == 0
+    assert values["iip3_dbm"] == pytest.approx(make_twotone.expected()["iip3_dbm"], abs=0.1)
+    code, values = run(["--lo", str(LO), "--rf", str(RF1)], capsys)
+    assert code != 0 and not values

@@ -93,3 +93,17 @@ def test_edges_need_full_swing():
              (("loap", 0), ("lobp", 0), ("loan", PERIOD / 2), ("lobn", PERIOD / 2))}
     with pytest.raises(ValueError):
         lowave.edges(time, gates, 50e-9, 200e-9, 1.8)
+
+
+def test_duty_change_from_phases_on_uneven_grid():
+    # 1 ps steps in the first half of each period and 25 ps in the second, as on ngspice's grid where
+    # edges crowd one half: a count of samples would read a duty change of the wrong size and sign
+    coarse = np.arange(lowave.SETTLE - 0.1e-6, lowave.schedule()[-1][3], 25e-12)
+    fine = np.arange(lowave.SETTLE - 0.1e-6, lowave.schedule()[-1][3], 1e-12)
+    time = np.union1d(coarse, fine[((fine / PERIOD) % 1.0) < 0.5])
+    rows = lowave.measure(time, differential(time, {"a": lambda code: 1e-12 * code, "b": lambda code: -0.5e-12 * code}), lowave.schedule())
+    for pair, code, rise, fall, duty in rows:
+        shift = (1.0 if pair == "a" else -0.5) * code * 1e-12
+        assert duty == pytest.approx(2 * shift / PERIOD, abs=2e-5)
+    minus_four = [duty for pair, code, _, _, duty in rows if pair == "a" and code == -4][0]
+    assert minus_four < 0
