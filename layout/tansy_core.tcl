@@ -459,10 +459,12 @@ set y_ifp [expr {$yq + 0.55}]
 set y_ifn [expr {$yq - 0.55}]
 set y_lo_top [expr {$ring_y2 - 0.6}]
 set dummy_offset [expr {2 * $sw_p + 0.145 + 0.27 + $sw_p / 2.0 + 0.145 + 0.04}]
-set x_ifp_riser [expr {$xc - $qx - $lo_reach - 1.2}]
-set x_ifn_riser [expr {$xc + $qx + $lo_reach + 1.2}]
-wire m2 $x_ifp_riser $y_ifp [expr {$xc + $qx}] $y_ifp $m2w
-wire m2 [expr {$xc - $qx}] $y_ifn $x_ifn_riser $y_ifn $m2w
+set lo_shield 1.2
+set x_ifp_riser [expr {$xc - $qx - $lo_reach - 2 * $lo_shield}]
+set x_ifn_riser [expr {$xc + $qx + $lo_reach + 2 * $lo_shield}]
+# Both IF lines span both risers, so that every LO riser crosses each of them once
+wire m2 $x_ifp_riser $y_ifp $x_ifn_riser $y_ifp $m2w
+wire m2 $x_ifp_riser $y_ifn $x_ifn_riser $y_ifn $m2w
 via24 $x_ifp_riser $y_ifp
 via24 $x_ifn_riser $y_ifn
 wire m4 $x_ifp_riser $y_ifp $x_ifp_riser $y_lo_top $m4w
@@ -520,6 +522,28 @@ proc quad_pair {c ifa ifb d lo_p lo_n} {
 }
 quad_pair [expr {$xc - $qx}] IFP IFN D1 LOAP LOAN
 quad_pair [expr {$xc + $qx}] IFN IFP D2 LOBP LOBN
+
+# LO SHIELDS
+# Every LO riser gets a grounded metal 4 riser beside it at the same spacing, with the
+# IF risers outside. The inner risers LOAN and LOBP otherwise face each other in
+# opposite phase while LOAP and LOBN face the IF risers, and at slow_cold that
+# imbalance of a few tenths of a fF set the IM2 leak.
+foreach x [list [expr {$xc - $qx - $lo_reach - $lo_shield}] $xc [expr {$xc + $qx + $lo_reach + $lo_shield}]] {
+    wire m4 $x [expr {$yq - $lo_far}] $x $ring_y2 $m4w
+    via14 $x $ring_y2
+}
+
+# Grounded metal 3 track between the RF gate tracks and the quad's lowest LO tracks. Unshielded,
+# RFN reached LOAN and LOBP more than LOAP and LOBN.
+set y_rf_shield [expr {($y_rfn_top + $yq - $lo_far) / 2.0}]
+set x_rf_shield1 [expr {$xc - $gm_half - 0.4}]
+set x_rf_shield2 [expr {$xc + $gm_half + 0.4}]
+wire m3 [expr {$x_rf_shield1 - 1.0}] $y_rf_shield [expr {$x_rf_shield2 + 1.0}] $y_rf_shield 0.3
+foreach x [list $x_rf_shield1 $x_rf_shield2] {
+    via1 $x [expr {$yg + $gm_tap_y}]
+    wire m2 $x [expr {$yg + $gm_tap_y}] $x $y_rf_shield $m2w
+    via2 $x $y_rf_shield
+}
 
 # Drains down to the pair, risers of equal length
 set x_d1 [expr {$xc - $qx}]
