@@ -25,13 +25,16 @@ build/venv/stamp: requirements.txt
 venv: build/venv/stamp
 
 # DRAWN CORE
-# Magic exits 0 even when the script stops on an error, so the old GDS is removed first and the log is read.
+# Magic exits 0 even when the script stops on an error, so it writes into an empty folder and its log
+# is read. The GDS is then moved in whole, because runs still going may be reading the old one.
 layout:
-	mkdir -p build/layout
-	rm -f build/layout/tansy_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tansy_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	! grep -q '^Error' build/layout/magic.log
-	test -s build/layout/tansy_core.gds
+	rm -rf build/layout.new
+	mkdir -p build/layout.new build/layout
+	LAYOUT_OUT=build/layout.new magic -dnull -noconsole -rcfile $(MAGICRC) layout/tansy_core.tcl < /dev/null > build/layout.new/magic.log 2>&1
+	! grep -q '^Error' build/layout.new/magic.log
+	test -s build/layout.new/tansy_core.gds
+	for file in build/layout.new/*; do mv -f $$file build/layout/; done
+	rmdir build/layout.new
 
 core: venv layout
 	$(SIGNOFF) run signoff/tansy_core.toml
@@ -67,7 +70,7 @@ lodrv-duty: venv layout
 
 trim-reach: venv layout
 	mkdir -p runs
-	$(SIGNOFF) sim --out build/trim_reach $(CONFIG) lodrv --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach.log
+	-$(SIGNOFF) sim --out build/trim_reach $(CONFIG) lodrv --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach.log
 	$(PYTHON) -m measure.trim_reach build/trim_reach/spec/lodrv | tee runs/trim_reach.txt
 
 # LINEARITY AND IM2 ON TRANSISTORS
@@ -76,17 +79,21 @@ twotone: venv layout
 	-$(SIGNOFF) sim --out build/twotone $(CONFIG) twotone --corner $(CORNERS) --at range=1 | tee runs/twotone.txt
 	-$(SIGNOFF) sim --out build/twotone_cross $(CROSSINGS) twotone --corner ss_reshigh_hot --at range=1 | tee -a runs/twotone.txt
 
-# Three samples at code 0, one step of each pair and both steps, in hi at tt
+# Three samples and the nominal netlist, each at code 0 and at one step of each pair, in hi at tt
 im2: venv layout
-	mkdir -p runs
-	-$(SIGNOFF) sim --out build/im2 $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0,1 | tee build/im2_sim.txt
+	mkdir -p runs build/im2/spec/twotone
+	-$(SIGNOFF) sim --out build/im2_a $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0 | tee build/im2_a.txt
+	-$(SIGNOFF) sim --out build/im2_b $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0 --at code_b=1 | tee build/im2_b.txt
+	rm -rf build/im2/spec/twotone/*
+	cp -r build/im2_a/spec/twotone/*code_a_1* build/im2_b/spec/twotone/* build/im2/spec/twotone/
 	$(PYTHON) -m measure.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
 
 # CROSSINGS OF THE SPECIFIED RANGES
 crossings: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/cross_conv $(CROSSINGS) conv --corner $(CROSS_CORNERS) --at range=0,1 | tee runs/crossings.txt
-	-$(SIGNOFF) sim --out build/cross_codes $(CROSSINGS) conv --corner $(CROSS_CORNERS) --at range=0,1 --at code_a=-4,3 --at code_b=-4,3 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_low $(CROSSINGS) conv --corner $(CROSS_CORNERS) --at range=0,1 --at code_a=-4 --at code_b=-4 | tee -a runs/crossings.txt
+	-$(SIGNOFF) sim --out build/cross_high $(CROSSINGS) conv --corner $(CROSS_CORNERS) --at range=0,1 --at code_a=3 --at code_b=3 | tee -a runs/crossings.txt
 	-$(SIGNOFF) sim --out build/cross_loop $(CROSSINGS) startup loop --corner $(CROSS_CORNERS) | tee -a runs/crossings.txt
 	-$(SIGNOFF) sim --out build/cross_lo $(CONFIG) conv --corner slow_cold,fast_hot --at vlo=0.2,0.5 --at range=0,1 | tee -a runs/crossings.txt
 

@@ -129,6 +129,31 @@ LO driver
   the coupled NMOS gates and 2 pF on PB and NB held the chain off until 0.8 us, and the duty then crept
   for several hundred ns (startup bench). The feedback resistor is now 50 kohm, the NMOS bias resistors
   20 kohm (squarer) and 50 kohm (pre-driver), and the PB and NB MIMs 1 pF, which gives 388 to 438 ns.
+- **Headroom at slow_cold from a mid-rail crossing.** With the starve-limited finals the edges take 21%
+  (rise) and 28% (fall) of the period at slow_cold, and the two gates of a pair crossed at 0.51 of VDD.
+  Through the crossing neither switch could carry its half of the tail with D1 at 0.35 V (Vth near
+  0.7 V at ss and -40 C), so the tail pulled D1 down and M1 kept 16 mV of Vds (conv, slow_cold hi,
+  extracted core). Raising the pull-up to pull-down ratio to 2.5 and 3 gave 0.036 and 0.046 V, a
+  pre-driver sink 1.5 to 3 times stronger gave 0.028 to 0.091 V for up to 0.15 mW more, and twice the
+  starve current gave 0.070 V but cut pair A's step to 0.24 ps a code (scratch conv runs). A weak
+  pre-driver PMOS (W 9.24 um, L 0.87 um, the area of the former W 16 um, L 0.5 um) trips lower on the
+  squarer's edge, so each gate stays high for about 0.65 of the period and a pair crosses at 0.8 to
+  0.86 of VDD. That gives 0.164 V at slow_cold hi, 1.6 dB more gain there and 0.03 mW less power (conv,
+  extracted core). It was not kept, because the start-up bench then settles in 1052 ns at slow_cold
+  against the 1000 ns limit (445 ns at tt, 399 ns at fast_hot). The four gates' duty sits about 1.1%
+  below its final value from 0.7 to 1.2 us and creeps up with a time constant near 0.4 us, and neither
+  the squarer's feedback resistor (30 and 20 kohm), its coupling MIM (1.5 pF) nor smaller MIMs on the
+  bias lines (0.5 pF) moved it by more than 5 ns (scratch start-up runs at slow_cold). A creep that
+  slow points at VB settling behind the bench's 10 pF RF coupling capacitors, to which a gate held high
+  for 0.65 of the period is more sensitive. The headroom at slow_cold stays open (signoff/pending).
+- **Duty-error sigma grows at a high crossing.** With the crossing at 0.75 of VDD at tt, pair A's
+  duty-error sigma rose from 2.06 ps to 2.79 ps on the same 17 seeds, whether the crossing was raised by
+  the weak pre-driver PMOS or by a strong sink (scratch samples of the lodrv bench), and over 40
+  samples on the extracted core the weak PMOS gives 3.07 ps (pair A) and 2.53 ps (pair B). The
+  differential slew at the crossing falls from 11.9 mV/ps to 5.7 mV/ps, because the rising gate is near
+  the top of its ramp while the falling gate has only begun to fall. Headroom and matching pull the
+  crossing level in opposite directions in this driver, so a final that keeps its slew at a high
+  crossing is needed for both.
 
 Drawn core
 ----------
@@ -156,3 +181,22 @@ Drawn core
   widths that add up to 2.85 um within 1%, and two 1.41 um bars are 1.05% short. Rs1 and Rs2 are
   therefore whole bars side by side in the middle of the row, with five replica bars of the same size on
   each side as identical neighbours.
+- **Even-order leak from the LO risers.** The quad's two inner LO risers (LOAN and LOBP, opposite phases)
+  faced each other 2.4 um apart on metal 4 with 0.336 fF between them, against 0.014 fF for their mirror
+  image (LOAP to LOBN), while the outer risers faced the IF risers. The Miller load made LOAN rise 2.1 ps
+  slower than LOAP at slow_cold, which broke the P/N symmetry of each pair, and a transistor two-tone
+  with no mismatch gave IIP2 of 37 dBm at slow_cold and 38 dBm at ss, res high, 85 C, 1.62 V on the
+  extracted core (twotone bench, against 82 to 94 dBm on the schematic). Balancing that one coupling
+  in a copy of the extracted netlist took the IM2 at slow_cold from -76 to -116 dBV.
+- **One shield between the inner LO risers was not enough.** It left LOAN and LOBP with 0.48 fF more to
+  VSS than LOAP and LOBN, and gave 61.8 dBm at slow_cold and 62.7 dBm at tt. Every LO riser now has a
+  grounded metal 4 riser 1.2 um away on one side, and the IF risers moved out by another 1.2 um, so each
+  LO line has the same neighbours.
+- **RF gate tracks reached the LO lines unequally.** With every LO riser shielded alike, RFN still coupled
+  0.107 fF to LOAN against 0.004 fF to LOAP, because the RFN track ran under only part of pair A's lowest
+  LO tracks, and IIP2 was 64.3 dBm at slow_cold. A grounded metal 3 track between the RF and LO tracks
+  gives 72.6 dBm at slow_cold, 95.2 dBm at tt and 75.1 dBm at fast_hot with no mismatch (twotone
+  bench, extracted core, with the LO driver of the first matched cut). The 20 dB left at slow_cold
+  against the schematic comes from the remaining P/N differences of the quad's wiring (LO to VSS
+  0.056 fF in pair A and 0.104 fF in pair B, D to LO 0.035 fF), which a quad drawn as a true P/N mirror
+  would remove.

@@ -141,3 +141,113 @@ covering test or run is in the project today.
      - Settle the driver first, then step all eight codes in one settled run.
      - ``make lowave`` settles 1.2 us and then steps the codes in one run; the model must capture the same way
      - partly
+   * - R3-1
+     - Gain margin thin before layout: 10.37 dB at fast_hot hi and 10.20 dB at ss, res high, 85 C, 1.62 V,
+       while IIP3 at tt hi is near -0.7 dBm.
+     - serious
+     - Rs from 500 to 360 ohm with the replica's copies. At least 10.8 dB at the locked corners on the
+       extracted core and 10.4 dB at every crossing, IIP3 at -8 dBm or more.
+     - rows gain_hi and gain_lo on the extracted core; ``make crossings`` (runs/crossings.txt); ``make
+       twotone`` at tt, slow_cold, fast_hot and the hot res-high crossing (runs/twotone.txt)
+     - yes
+   * - R3-2
+     - Pairs cross low, 0.42 of VDD at tt, and D1, D2 dip by 0.25 V at every crossing.
+     - serious
+     - Headroom is judged by the least Vds of M1 and M2 and not by a share of VDD. A pre-driver that holds
+       each gate high for 0.65 of the period raises the crossing to 0.8 of VDD and meets it, but breaks
+       start-up at slow_cold and the 2 ps duty sigma, so it was not kept.
+     - rows headroom, headroom_codes_low and headroom_codes_high; unmet at slow_cold hi and listed in
+       signoff/pending
+     - yes, unmet
+   * - R3-3
+     - The noise estimate took a fixed edge share and crossing level, and grouped noise by schematic
+       instance names, which the extraction does not keep.
+     - serious
+     - Edge shares and the T/2 state from the bench's own transient, grouping by the nets each device
+       touches.
+     - row nf_1m on the extracted core; tests of the grouping on a schematic and a flat extracted netlist
+       (tests/test_noise.py)
+     - yes
+   * - R3-4
+     - Nothing measured how far a pair's crossing scatters over mismatch: 11 to 13 ps of duty-error sigma
+       against pair A's span of -5 to +3 ps.
+     - serious
+     - Push-pull squarers and pre-drivers, unit-finger starve mirrors at L 1 um. The lodrv bench prints
+       each pair's duty error at code 0 from the crossing phases.
+     - rows lo_duty_a and lo_duty_b (40 samples); ``make trim-reach`` (runs/trim_reach.txt). The 2 ps is
+       met on the schematic but not on the extracted core's draw, and stands in signoff/pending.
+     - yes, unmet
+   * - R3-5
+     - ss with res low and ff with res high were never run.
+     - minor
+     - benches/crossings.toml with four crossing corners of its own.
+     - ``make crossings`` (runs/crossings.txt)
+     - yes
+   * - R3-6
+     - The frozen T/2 state sat where the quad cannot carry the tail, so switch noise read low.
+     - serious
+     - T/2 frozen at the gate level that reproduces D1 and D2 at the crossing instants; the bench fails
+       when the quad carries under 90% of the tail or M1 has under 0.1 V.
+     - row nf_1m; the noise bench prints the state it used (runs/noise.txt)
+     - yes
+   * - R3-7
+     - A crossing window in shares of VDD came from a dropped switch size, and the least Vds spread from
+       0.088 to 0.289 V over 20 samples at tt hi.
+     - serious
+     - No window in shares of VDD. The least Vds gates every corner, both ranges, and 20 samples at tt
+       and at slow_cold hi.
+     - row headroom at every corner; ``make corners`` for the 20 samples at tt and at slow_cold hi, kept out
+       of CI for its time
+     - yes
+   * - R3-8
+     - A range sized from the worst of one draw misses a fresh draw's worst about one time in three, and
+       the extracted core draws other samples.
+     - serious
+     - Pair A's range sized from sigma over 40 samples (3.5 sigma), recorded on the extracted core.
+     - ``make trim-reach`` on the extracted core (runs/trim_reach.txt)
+     - yes
+   * - R3-9
+     - Each pair covering its own offset gives a lattice too coarse to reach +50 dBm from +35 dBm.
+     - serious
+     - Pair B's weight set from measured IM2: a transistor two-tone on three samples at code 0 and one
+       step of each pair gives each pair's IM2 change per code as a phasor.
+     - ``make im2`` (runs/im2_trim.txt); the iip2_trim rows in the third stage
+     - yes
+   * - R3-10
+     - The trim code moved the crossing level too, and the pull-up was six times the pull-down.
+     - serious
+     - Unit starve fingers, each leg 1/14 of its own side's current, pull-up 1.5 times the pull-down by
+       finger counts. Headroom judged at codes -4 and +3 of both pairs.
+     - row headroom_codes; ``make lowave`` (crossing level over every code, runs/lowave.txt)
+     - yes
+   * - R3-11
+     - lowave's duty was a count of samples on an uneven time grid and had the wrong sign at code -4.
+     - minor
+     - Duty and offsets from the crossing phases.
+     - tests/test_lowave.py and tests/test_lodrv.py on waveforms with uneven steps
+     - yes
+   * - R3-12
+     - nf_1m cannot see the D1, D2 loss at 434 MHz, because .noise runs at the IF.
+     - minor
+     - Stated by the noise bench beside its figure, and in the README.
+     - noise bench output (runs/noise.txt)
+     - yes
+   * - R3-13
+     - Without the layout key a run simulates the core with neither estimates nor extraction.
+     - minor
+     - Layout key in signoff/tansy_mixer.toml and benches/crossings.toml. A run with ``--schematic`` names
+       tansy_core among the schematic cells on its last line.
+     - ``make crossings``
+     - yes
+   * - R3-14
+     - The squarer part of the offset scales with 1/(LO amplitude), and the code is set at 0.3 V.
+     - minor
+     - IIP2 after trim recorded at 0.2 and 0.5 V peak.
+     - third stage, with the model
+     - no (model)
+   * - R3-15
+     - The CI budget had no line for DRC, LVS, extraction, the layout fault and the extracted runs.
+     - minor
+     - CI time recorded again in the README.
+     - .ci/run time
+     - yes

@@ -101,7 +101,17 @@ def netlists(folder):
     found = sorted(Path(folder).resolve().parents[1].glob("netlists/*.spice"))
     if not found:
         raise ValueError(f"no netlists beside {folder}, so the kind of netlist is unknown")
-    return ", ".join(path.name[:-len(".spice")].replace(".", " ") for path in found)
+    kinds = []
+    for path in found:
+        cell, _, kind = path.name[:-len(".spice")].partition(".")
+        if not kind:
+            # signoff names an extracted netlist by its cell alone and says so on its first line
+            first = path.read_text().split("\n", 1)[0]
+            if "extracted" not in first:
+                raise ValueError(f"{path} does not say how {cell} was simulated")
+            kind = "extracted"
+        kinds.append(f"{cell} {kind}")
+    return ", ".join(kinds)
 
 
 def main(argv=None):

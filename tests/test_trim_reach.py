@@ -81,3 +81,15 @@ def test_kit_sigma_of_the_switch():
     # the kit's nfet_01v8 at W 4 um, L 0.25 um: 3.356 mV um / 1 um times its size factors
     sigma = trim_reach.kit_sigma_vth(4.0, 0.25, os.environ.get("PDK_ROOT", "/opt/pdk"))
     assert sigma == pytest.approx(3.356e-3 * 1.248 * 1.02625 * 1.055, rel=1e-3)
+
+
+def test_extracted_netlist_is_named(tmp_path):
+    folder = tmp_path / "spec" / "lodrv"
+    folder.mkdir(parents=True)
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "tansy_core.spice").write_text("* tansy_core, extracted by Magic\n")
+    (tmp_path / "netlists" / "tansy_lodrv.schematic.spice").write_text("* tansy_lodrv\n")
+    assert trim_reach.netlists(folder) == "tansy_core extracted, tansy_lodrv schematic"
+    (tmp_path / "netlists" / "tansy_core.spice").write_text("* tansy_core\n")
+    with pytest.raises(ValueError):
+        trim_reach.netlists(folder)
