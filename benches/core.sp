@@ -16,7 +16,7 @@ Vtarget target 0 {itarget}
 
 * LO DRIVER STAND-IN
 * Its PMOS reference diode sits on IBLO, as in tansy_lodrv.
-XMBREF iblo iblo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XMBREF iblo iblo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ONE SWITCH OF EACH PAIR ON, FROM 1 KOHM
 Rloap vdd loap 1k

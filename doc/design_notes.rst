@@ -143,9 +143,10 @@ LO driver
   against the 1000 ns limit (445 ns at tt, 399 ns at fast_hot). The four gates' duty sits about 1.1%
   below its final value from 0.7 to 1.2 us and creeps up with a time constant near 0.4 us, and neither
   the squarer's feedback resistor (30 and 20 kohm), its coupling MIM (1.5 pF) nor smaller MIMs on the
-  bias lines (0.5 pF) moved it by more than 5 ns (scratch start-up runs at slow_cold). A creep that
-  slow points at VB settling behind the bench's 10 pF RF coupling capacitors, to which a gate held high
-  for 0.65 of the period is more sensitive. The headroom at slow_cold stays open (signoff/pending).
+  bias lines (0.5 pF) moved it by more than 5 ns (scratch start-up runs at slow_cold). With 1 pF in
+  place of the bench's 10 pF RF coupling capacitors it settles in 495 ns, so the creep is VB settling
+  behind those capacitors, to which a gate held high for 0.65 of the period is more sensitive. The
+  headroom at slow_cold stays open (signoff/pending).
 - **Duty-error sigma grows at a high crossing.** With the crossing at 0.75 of VDD at tt, pair A's
   duty-error sigma rose from 2.06 ps to 2.79 ps on the same 17 seeds, whether the crossing was raised by
   the weak pre-driver PMOS or by a strong sink (scratch samples of the lodrv bench), and over 40
@@ -154,6 +155,12 @@ LO driver
   the top of its ramp while the falling gate has only begun to fall. Headroom and matching pull the
   crossing level in opposite directions in this driver, so a final that keeps its slew at a high
   crossing is needed for both.
+- **Matched driver not kept.** The driver with push-pull squarers and pre-drivers and unit-finger
+  starve mirrors (commit ae00e80) failed two locked rows' conditions on the extracted core. Its
+  starve-limited edges left M1 and M2 at 0.015 V of Vds at slow_cold hi, so the noise bench found no
+  valid T/2 state there, and its fall of 28% of the period at fast_hot put the LO edge fraction at 0.36,
+  outside the range of the noise estimate's equations (signoff run of that commit). The first-cut driver
+  is kept, and each pair's duty-error sigma of 2 ps stays open in signoff/pending.
 
 Drawn core
 ----------

@@ -153,12 +153,11 @@ covering test or run is in the project today.
    * - R3-2
      - Pairs cross low, 0.42 of VDD at tt, and D1, D2 dip by 0.25 V at every crossing.
      - serious
-     - Headroom is judged by the least Vds of M1 and M2 and not by a share of VDD. A pre-driver that holds
-       each gate high for 0.65 of the period raises the crossing to 0.8 of VDD and meets it, but breaks
-       start-up at slow_cold and the 2 ps duty sigma, so it was not kept.
-     - rows headroom, headroom_codes_low and headroom_codes_high; unmet at slow_cold hi and listed in
-       signoff/pending
-     - yes, unmet
+     - Headroom is judged by the least Vds of M1 and M2 and not by a share of VDD, at every corner and at
+       the extreme codes. The first-cut driver holds it. The matched driver did not (0.015 V at slow_cold
+       hi), and raising its crossing broke start-up, so it was not kept.
+     - rows headroom, headroom_codes_low and headroom_codes_high
+     - yes
    * - R3-3
      - The noise estimate took a fixed edge share and crossing level, and grouped noise by schematic
        instance names, which the extraction does not keep.
@@ -172,10 +171,11 @@ covering test or run is in the project today.
      - Nothing measured how far a pair's crossing scatters over mismatch: 11 to 13 ps of duty-error sigma
        against pair A's span of -5 to +3 ps.
      - serious
-     - Push-pull squarers and pre-drivers, unit-finger starve mirrors at L 1 um. The lodrv bench prints
-       each pair's duty error at code 0 from the crossing phases.
-     - rows lo_duty_a and lo_duty_b (40 samples); ``make trim-reach`` (runs/trim_reach.txt). The 2 ps is
-       met on the schematic but not on the extracted core's draw, and stands in signoff/pending.
+     - The lodrv bench prints each pair's duty error at code 0 from the crossing phases. A driver with
+       push-pull squarers and pre-drivers and unit-finger starve mirrors reached 1.78 and 1.95 ps on the
+       schematic and 2.27 and 2.29 ps on the extracted core, but failed headroom and the noise estimate,
+       so the first cut is kept and the rows stay open.
+     - rows lo_duty_a and lo_duty_b (40 samples); ``make trim-reach``
      - yes, unmet
    * - R3-5
      - ss with res low and ff with res high were never run.
@@ -204,8 +204,9 @@ covering test or run is in the project today.
        the extracted core draws other samples.
      - serious
      - Pair A's range sized from sigma over 40 samples (3.5 sigma), recorded on the extracted core.
-     - ``make trim-reach`` on the extracted core (runs/trim_reach.txt)
-     - yes
+       Open until the driver is matched.
+     - ``make trim-reach``
+     - yes, unmet
    * - R3-9
      - Each pair covering its own offset gives a lattice too coarse to reach +50 dBm from +35 dBm.
      - serious
@@ -217,9 +218,10 @@ covering test or run is in the project today.
      - The trim code moved the crossing level too, and the pull-up was six times the pull-down.
      - serious
      - Unit starve fingers, each leg 1/14 of its own side's current, pull-up 1.5 times the pull-down by
-       finger counts. Headroom judged at codes -4 and +3 of both pairs.
-     - row headroom_codes; ``make lowave`` (crossing level over every code, runs/lowave.txt)
-     - yes
+       finger counts, in the matched driver that was not kept. Headroom is judged at codes -4 and +3 of
+       both pairs.
+     - rows headroom_codes_low and headroom_codes_high; ``make lowave``
+     - partly
    * - R3-11
      - lowave's duty was a count of samples on an uneven time grid and had the wrong sign at code -4.
      - minor
