@@ -85,7 +85,7 @@ im2: venv layout
 	-$(SIGNOFF) sim --out build/im2_a $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0 | tee build/im2_a.txt
 	-$(SIGNOFF) sim --out build/im2_b $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0 --at code_b=1 | tee build/im2_b.txt
 	rm -rf build/im2/spec/twotone/*
-	cp -r build/im2_a/spec/twotone/*code_a_1* build/im2_b/spec/twotone/* build/im2/spec/twotone/
+	cp -r build/im2_a/spec/twotone/* build/im2_b/spec/twotone/* build/im2/spec/twotone/
 	$(PYTHON) -m measure.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
 
 # CROSSINGS OF THE SPECIFIED RANGES

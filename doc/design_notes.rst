@@ -98,6 +98,10 @@ LO driver
   squarer's sink current enough to flip the pre-driver, whose trip point lies only a little above the
   squarer's bias. A 0.5 pF MIM from NS to VSS in the bias block stops it. The gates now rest at VDD at
   tt, slow_cold and fast_hot, and the idle power at lo is 0.46 mW at tt against 0.60 mW running.
+The notes from here to the end of this section come from the matched driver of commit ae00e80. The
+fixes they describe were made in that driver, which was not kept (see the last note), so the driver
+in circuits/ is still the first cut described above.
+
 - **Duty error of 11 to 13 ps from slew-limited edges.** The first squarer and pre-driver each sat on a
   constant-current sink, so every falling edge was a ramp of the sink current into the next stage,
   several hundred ps long, and a sink's mismatch scaled that delay. In scratch runs of the lodrv bench

@@ -39,36 +39,54 @@ RANGE -----+ 60/200 uA   |
 
 ## Results
 
-The table below is the spec table of `signoff run signoff/tansy_mixer.toml` on the tree of commit
-34944a5, which ended SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads,
-because the core is not drawn yet, and the noise figures are estimates from .noise. The rows of the
-model and the trim search have no bench yet and stand in signoff/pending.
+The tables below are from `signoff run` of both configurations in `.ci/run` on a clean clone of commit
+ea3a56d. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
+only the model and trim rows and the LO duty rows open (signoff/pending). tansy_core is simulated from
+its extracted layout (Magic, capacitance only) in every row, and tansy_load and tansy_lodrv from their
+schematics with estimated wire loads. signoff labels the whole-IP rows "met on the schematic", and its
+last line names tansy_load and tansy_lodrv as the cells simulated from schematics. The noise figures
+are estimates from .noise.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 11.28 dB | tt | | met |
-| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 10.37 dB | fast_hot | 10.37 to 11.99 | met |
-| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 13.77 dB | fast_hot | 13.77 to 16.65 | met |
-| Supply power, hi, tt (power_hi) | at most 1.5 mW | 0.857 mW | tt | | met |
-| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.609 mW | tt | | met |
-| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 15.30 dB | fast_hot | 13.51 to 15.30 | met |
-| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 24.81 dB | tt | 24.55 to 24.81 | met |
-| LO start-up (lo_startup) | at most 1000 ns | 147 ns | slow_cold | 93 to 147 | met |
+| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.66 dB | tt | | met |
+| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.59 dB | fast_hot | 11.59 to 13.56 | met |
+| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.35 dB | fast_hot | 14.35 to 17.50 | met |
+| Supply power, hi, tt (power_hi) | at most 1.5 mW | 0.881 mW | tt | | met |
+| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.633 mW | tt | | met |
+| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.71 dB | fast_hot | 12.99 to 14.71 | met |
+| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 24.82 dB | slow_cold | 24.47 to 24.82 | met |
+| LO start-up (lo_startup) | at most 1000 ns | 151 ns | slow_cold | 95 to 151 | met |
 | Squarer loop phase margin (lo_stability) | at least 60 deg | 91.5 deg | slow_cold | 91.5 to 94.0 | met |
+| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.169 V | slow_cold hi | 0.169 to 0.728 | met |
+| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.168 V | slow_cold hi | 0.168 to 0.730 | met |
+| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.169 V | slow_cold hi | 0.169 to 0.729 | met |
+| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 22.4 ps | tt | | open |
+| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 22.4 ps | tt | | open |
 | IIP3, IIP2 after trim, model agreement | | | | | open, model not built |
 
-Other recorded runs, all on the circuits of commit 34944a5 and written to runs/ by the make targets:
+The drawn core alone (signoff/tansy_core.toml): zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 200 uA (hi) and 60 uA
+(lo) at every corner against the 10% limit. The planted layout fault is caught by LVS.
+
+### Recorded runs
+
+These were rewritten on the circuits of commit ea3a56d by the make targets named, with tansy_core
+extracted.
 
 | Run | Result |
 |---|---|
-| `make corners RANGE=lo` | 20 mismatch samples at tt: gain 15.15 to 15.55 dB, power 0.54 to 0.68 mW |
-| `make corners RANGE=hi` | 20 mismatch samples at tt: gain 11.10 to 11.47 dB, power 0.78 to 0.93 mW, least Vds of M1 and M2 0.088 to 0.289 V |
-| `make crossings` | ss at 85 C and 1.62 V with res high: 10.20 dB hi, 12.26 dB lo. ff at 85 C and 1.62 V: 10.26 dB hi, 13.63 dB lo. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain within 0.05 dB of nominal. Loop margin at least 93 deg and start-up at most 149 ns at the hot, low-supply crossings |
-| `make variants` | IREF 500 ns late: settled 98 to 157 ns after it. LO 500 ns late: 25 to 46 ns. LO absent: gates rest at VDD at every corner, 0.46 mW at tt lo |
-| `make lowave` | pair A 0.63 ps per code at tt (0.42 at slow_cold, 1.49 at fast_hot), pair B 0.060 ps per code at tt, both monotonic. LO rise 8.2% and fall 4.5% of the period at tt, pairs crossing at 0.42 of VDD (0.71 at slow_cold) |
-| `make noise` | DSB NF at 1 MHz 14.55 dB at tt, 13.51 dB at slow_cold, 15.30 dB at fast_hot |
+| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -2.78 dBm at tt, -4.37 dBm at slow_cold, -2.30 dBm at fast_hot and -5.12 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 95.2 dBm at tt, 72.6 dBm at slow_cold, 75.1 dBm at fast_hot and 64.6 dBm at that crossing |
+| `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 40.4, 47.0 and 74.0 dBm. A step of pair A moves the IM2 by 1.1 to 1.4 uV at the IF, and a step of pair B by 0.07 to 0.22 of that within 1 to 8 degrees of the same phase, so both pairs act on the same IM2. The linear prediction at the best code pair is 41.0, 47.8 and 89.6 dBm, and the first two samples need more than pair A's range (best codes at -4, -4 and +3, +3), as the first-cut driver's duty sigma makes likely |
+The other files in runs/ are older and were not rerun on these circuits, because the whole set takes
+longer than this stage allowed. runs/crossings.txt and runs/noise.txt were made during this stage on
+the drawn core before its LO risers were shielded, and the start-up and loop lines of crossings.txt
+with the matched LO driver. runs/lowave*, runs/corners_*, runs/mismatch_* and runs/variants.txt, and
+doc/lowave_tt.png, come from the circuits of commit 34944a5 (Rs 500 ohm, core not drawn). Their
+figures are not quoted here, and signoff/pending lists the reruns.
 
-![Crossing shift per trim code at tt](doc/lowave_tt.png)
+`.ci/run` took 957 s (16 min) on 8 cores for commit ea3a56d, tests and both sign-off runs included,
+while other simulations ran at low priority on the same machine.
 
 ## Pins
 
@@ -86,16 +104,29 @@ Other recorded runs, all on the circuits of commit 34944a5 and written to runs/ 
 
 ```
 make typ RANGE=hi     # conversion gain and supply power at the typical corner
-make check            # tests, then signoff run on every configuration, then the pending list
+make check            # tests, the core's layout, signoff run on every configuration, the pending list
 ```
 
-Other targets: `make corners RANGE=lo` (the conv bench at every corner, then 20 fixed-seed mismatch
-samples at tt), `make noise` (the frozen-LO noise estimate at every corner), and `make lowave` (the LO
-driver through all eight codes of each pair, written to runs/ with a plot).
+Other targets, each of which writes its record into runs/:
+
+| Target | What it runs |
+|---|---|
+| `make core` | the layout of tansy_core from layout/tansy_core.tcl, then `signoff run signoff/tansy_core.toml` (DRC, LVS, extraction, tail current) |
+| `make corners RANGE=hi` | conv at every corner, 20 mismatch samples at tt, and in hi 20 samples at slow_cold |
+| `make noise` | the frozen-LO noise estimate at every corner |
+| `make lowave` | the LO driver through all eight codes of each pair, with a plot |
+| `make trim-reach` | each pair's duty error over 40 samples at tt and pair A's reach at codes -4 and +3 |
+| `make twotone` | transistor two-tone in hi at tt, slow_cold, fast_hot and ss with res high at 85 C and 1.62 V |
+| `make im2` | transistor two-tone on three samples at code 0 and one step of each pair, IM2 as phasors |
+| `make crossings` | conv, startup and loop at the four crossings of benches/crossings.toml, and the LO at 0.2 and 0.5 V peak |
+| `make variants` | late IREF, late LO and LO absent |
+| `make layout-picture` | doc/tansy_core_layout.png from the built GDS |
 
 ## Tools
 
 - ngspice 45 and the SKY130 PDK (sky130A) under `$PDK_ROOT`.
+- Magic (the kit's device generators), netgen and KLayout, which signoff calls for DRC, LVS and
+  extraction. The layout picture needs a Python with the klayout module (`$PYTHON_EXE`).
 - `signoff`, the project's sign-off tool. It runs the benches at every corner and judges each figure
   against the locked limits in signoff/tansy_mixer.limits.toml. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
@@ -105,99 +136,143 @@ driver through all eight codes of each pair, written to runs/ with a plot).
 
 ## Design
 
-The IP follows the plan's block split. Each block is one hand-written subcircuit in circuits/, and
-tansy_mixer.spice holds only the top level with the estimated wire loads of the LO gate lines, the IF
-nets and the IBLO line.
+The IP follows the plan's block split. Each block is one hand-written subcircuit in circuits/.
+tansy_core is drawn, so it carries no wire estimates, and every run of signoff/tansy_mixer.toml and
+benches/crossings.toml simulates it from its extraction. tansy_mixer.spice holds the top level with
+the estimated wire loads of the nets outside the core (LO gate lines, IF nets, IBLO).
 
 | Block | File | Main devices |
 |---|---|---|
-| Transconductor | tansy_gm.spice | M1, M2 W 80 um, L 0.25 um (gm/Id 21 at hi, 23 at lo), Rs 500 ohm of res_high_po |
+| Transconductor | tansy_gm.spice | M1, M2 W 80 um, L 0.25 um (gm/Id 21 at hi, 23 at lo), Rs 360 ohm of res_high_po (gm Rs near 0.75 at hi) |
 | Switching quad | tansy_quad.spice | four switches W 4 um, L 0.25 um, about 5 fF of gate each |
-| Tail and bias | tansy_tail.spice | 10 uA units of W 8 um, L 1 um, 6 always on and 14 switched by RANGE, replica of one half for VB, IBLO sink |
-| Core | tansy_core.spice | gm, quad and tail, the two 24 kohm RF bias resistors to VB, wire estimates on D1, D2, TAIL and VB |
+| Tail and bias | tansy_tail.spice | 10 uA units of W 8 um, L 1 um, 6 always on and 14 switched by RANGE, replica of one half (ten copies of Rs) for VB, IBLO sink |
+| Core | tansy_core.spice | gm, quad and tail, the two 24 kohm RF bias resistors to VB |
 | Load | tansy_load.spice | res_high_po of 6.8 kohm at hi and 22 kohm at lo per side, PMOS bypass of the lo segment, 1.7 pF MIM per side switched in at hi |
-| LO driver | tansy_lodrv.spice | per side a 0.5 pF MIM, a squarer, a pre-driver and two starved finals with the trim legs |
+| LO driver | tansy_lodrv.spice | per side a 0.5 pF MIM, a squarer, a pre-driver and two starved finals with the trim legs, all biased from IBLO |
 
-Operating point at tt, from the core's block testbenches with an ideal trapezoid LO and a stand-in load (scratch decks of the design phase, not kept in the project):
+### LO driver
 
-| Range | Tail | VB | TAIL | IF common mode |
-|---|---|---|---|---|
-| hi | 196 uA | 0.98 V | 0.21 V | 1.11 V |
-| lo | 59 uA | 0.89 V | 0.21 V | 1.12 V |
+The squarer is a PMOS gain stage on a 20 uA NMOS sink, self-biased by a 100 kohm feedback resistor,
+because at slow_cold Vtn + |Vtp| exceeds the 1.62 V supply and a plain inverter would barely conduct.
+The pre-driver is a scaled copy of the squarer with a stronger sink, so its trip point tracks the
+squarer's bias over process and lies above it, and with no LO the four gates rest at VDD. Each final
+is starved on both sides, and its trim legs have their enable switches between the rail and the leg,
+so the step follows the leg current. The edges take 8.2% (rise) and 4.5% (fall) of the period at tt,
+and the pairs cross at 0.42 of VDD at tt and 0.71 at slow_cold.
+
+The chain is not matched. Its duty error at code 0 has a sigma of 11 ps (pair A) and 13 ps (pair B)
+over 8 samples of the lowave bench at tt (22.4 ps for each pair over 40 samples of the lodrv bench on
+the extracted core), because each edge of the squarer and the pre-driver is a ramp of a sink current
+whose mismatch scales the delay. A driver designed for matching, with push-pull squarers and
+pre-drivers and unit-finger starve mirrors at L 1 um, reached 1.78 and 1.95 ps on the schematic and
+2.27 and 2.29 ps over 40 samples on the extracted core, and its trim was a mode (a code moved the
+crossing time and not its level). It was not kept, because its starve-limited edges (17% and 25% of
+the period) left M1 and M2 at 15 mV of Vds at slow_cold hi and were too slow for the noise estimate at
+fast_hot. It stands in the history at commit ae00e80, and its design failures are in
+doc/design_notes.rst.
 
 ### Where the design departs from the plan
 
 - **Switch size.** The plan asks for a switch Vgs at Id/2 of 0.65 V or less. With the LO swinging rail
   to rail and 0.7 V dropped on the load, the on switch's Vds is about its Vgs less 0.7 V, so a
-  low-Vgs switch sits in triode and stops commutating (gain at lo fell to 5.4 dB at ss, 85 C, 1.62 V
-  with W 16 um). The switches are therefore small (W 4 um, L 0.25 um), and headroom is judged by the
-  least Vds of M1 and M2 over the run, which the conv bench prints. Each gate is 5 fF, not 40 fF, and
-  the LO driver is sized for that.
+  low-Vgs switch sits in triode and stops commutating. The switches are therefore small (W 4 um,
+  L 0.25 um), and headroom is judged by the least Vds of M1 and M2 over the run.
+- **Rs of 360 ohm** instead of 500 ohm. gm Rs near 1 bought linearity that the specification does not
+  need, and left 10.37 dB of gain at fast_hot hi before layout.
 - **RL at lo.** RL is 22 kohm rather than 23 kohm, so that the lo IF pole stays above 6 MHz at ss with
   res high, 85 C and 1.62 V. It costs about 0.4 dB of lo gain.
 - **Replica.** The replica of one transconductor half stands on a res_high_po resistor rather than on a
   tail unit, because a current-fed replica on a saturated current source has no defined node between
   them. The replica's 10 uA is steered so that TAIL sits near 0.21 V in both ranges.
-- **RF bias resistors** sit in tansy_core, next to the pair and the replica that sets VB. The ports are
-  those of the plan.
-- **LO chain.** The squarer is a PMOS gain stage on a 20 uA NMOS sink, because at slow_cold
-  Vtn + |Vtp| exceeds the 1.62 V supply and a plain inverter would barely conduct. The pre-driver is a
-  scaled copy of the squarer with a stronger sink, so its trip point tracks the squarer's bias over
-  process and lies above it. With no LO the pre-driver rests low and the four gates rest at VDD, so the
-  finals draw no crowbar current. The squarer's sink line carries a 0.5 pF MIM, because without it the
-  finals' edges kicked that line and the chain oscillated with the LO absent. The edges come out with
-  the rise slower than the fall (8.2% and 4.5% of the period at tt), the reverse of the plan's 5-6% and
-  8-10%, because the pre-driver's slope rather than the finals' starve currents sets them, and the
-  pairs cross at 0.42 of VDD at tt. The least Vds of M1 and M2 still holds at 0.185 V at slow_cold, but
-  one mismatch sample at tt reaches 0.088 V, so the edge shape stays an open item.
-- **Trim legs.** Each leg's enable switch sits between the rail and the leg, so the leg's drain stays on
-  the final's starve node whatever the code and the step follows the leg current. With the switch on
-  the node side, the switched charge set most of the step and pair B could not be made finer than pair
-  A. Pair A's unit is eight fingers of 0.42 um at L 0.5 um, pair B's one finger at L 0.75 um.
+- **RF bias resistors** sit in tansy_core, next to the pair and the replica that sets VB.
+- **S1 and S2 are ports of tansy_gm,** so that they keep their names in the extracted core, where the
+  conv bench reads the Vds of M1 and M2.
+- **Edges and crossing.** The edges come out with the rise slower than the fall (8.2% and 4.5% of the
+  period at tt), the reverse of the plan's 5-6% and 8-10%, because the pre-driver's slope rather than
+  the finals' starve currents sets them. The least Vds of M1 and M2 holds at every corner.
+- **Rs drawn as whole bars,** not as interleaved segments (see Layout).
 
 ### Noise estimate
 
-The noise bench runs .noise of tansy_core and tansy_load at two frozen LO states, t1 (one switch of
-each pair on) and T/2 (all four gates at 0.6 of VDD), with the 200 ohm source straight across RFP and
-RFN. Contributions are grouped into the source, the RF side (pair, Rs, tail, bias resistors, thermal
-noise only), the switches (thermal and flicker) and the load, and combined by equations 11 to 13 of
-Noise and Nonlinearity Modeling of Active Mixers for Fast and Accurate Estimation (Section III) with a
-transfer that is linear between states. The LO edge is taken as 7.5% of the period, the plan's
-nominal value, not a measured one. The reference is the source at 290 K converted from the signal and
-image sidebands of the first LO harmonic. The figure is an estimate from .noise, because ngspice has no
-periodic noise analysis.
+The noise bench first runs a settled transient of the whole IP with its real LO driver at its corner
+and takes the full rise and fall times of the four gates (10-90% divided by 0.8) and the D1 and D2
+levels at the crossing instants. It then runs .noise of tansy_core and tansy_load at two frozen
+states, t1 (one switch of each pair on) and T/2, with the 200 ohm source straight across RFP and RFN.
+T/2 is frozen at the common gate level that reproduces D1 and D2 at the crossings, and the bench fails
+when no level does, when the quad carries under 90% of the tail there or when M1 has under 0.1 V.
+Noise sources are grouped by the nets each device touches (switches by their gates on the LO nets, the
+load by its instance, M1 and M2 by their gates on RFP and RFN), so the grouping holds on the flat
+extracted core. The groups are combined by equations 11 to 13 of Noise and Nonlinearity Modeling of
+Active Mixers for Fast and Accurate Estimation (Section III), and the reference is the source at 290 K
+converted from the signal and image sidebands of the first LO harmonic. The figure is an estimate from
+.noise, because ngspice has no periodic noise analysis, and .noise runs at the IF, so it cannot see
+the loss of D1 and D2 at 434 MHz (0.1 to 0.2 dB at hi).
+
+### Layout
+
+layout/tansy_core.tcl draws the core in Magic from the kit's device generators, with plain placement
+and explicit wires, into build/layout. `make core` builds it and signs it off.
+
+![tansy_core, drawn by layout/tansy_core.tcl](doc/tansy_core_layout.png)
+
+- M1 and M2 are ten two-finger units of W 10 um in the order D A B B A A B B A D, common centroid, with
+  shorted dummies at the ends.
+- Each switch pair is one diffusion of four 2 um fingers in ABBA order with a dummy at each end. Every
+  LO riser has a grounded metal 4 riser beside it at 1.2 um, and a grounded metal 3 track separates the
+  RF gate tracks from the LO tracks, so the P and N lines of each pair see the same neighbours. The four
+  LO lines extract at 3.3 to 3.4 fF.
+- The tail legs, the reference diode and the LO-driver sink are one diffusion of 25 two-finger units
+  with the reference in the middle.
+- Rs1 and Rs2 are whole bars side by side in the middle of a row of the replica's ten copies, so each
+  has identical neighbours. A split into series segments would add about 115 ohm of head resistance
+  a segment in the kit's model, and no two kit widths make up 2.85 um within 1% for a parallel split.
+- The core is 82.95 um by 51.28 um (4253 um2).
 
 ### Verification
 
-Every bench is a plain ngspice deck or a short command under benches/ and measure/, run through
-signoff at the three corners of the lock: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap
-high) and fast_hot (ff, 1.98 V, 85 C, res and cap low).
+Every bench is a plain ngspice deck or a short command under benches/ and measure/. signoff runs them
+at the three corners of the lock: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and
+fast_hot (ff, 1.98 V, 85 C, res and cap low). benches/crossings.toml holds four more corners, all at
+85 C and 1.62 V: ss with res low, ff with res high, ss with res high and ff with res low.
 
 | Bench | What it does | Figures |
 |---|---|---|
 | conv | whole IP with its real LO driver, RF at LO + 2 MHz and -40 dBm from 200 ohm, 1 pF per IF pin, 1.3 us | gain_db, power_mw, min_vds_gm_v |
-| noise | .noise of tansy_core and tansy_load at two frozen LO states, combined by the time-varying model | nf_dsb_1m_db, nf_dsb_10k_db |
+| twotone | conv with two tones at 433.92 and 434.32 MHz, -30 dBm available each, 5.35 us | gain_db, iip3_dbm, iip2_dbm |
+| noise | settled LO transient, then .noise of core and load at two frozen LO states | nf_dsb_1m_db, nf_dsb_10k_db, edge shares, T/2 state |
+| lodrv | whole IP for 250 ns, duty error of each pair from its crossing phases | duty_err_a_ps, duty_err_b_ps, crossing level, slew |
 | startup | supply ramp of 100 ns with LO and IREF present, 3.2 us | settle_ns |
-| loop | return ratio of the squarer's bias loop by double injection, with its real bias and load | phase_margin_deg |
-| lowave | whole IP, LO chain settled for 1.2 us, then both pairs stepped through all eight codes in one run | LO edges, crossing level, shift per code |
+| loop | return ratio of the squarer's bias loop by double injection | phase_margin_deg |
+| lowave | whole IP, LO chain settled, then both pairs stepped through all eight codes in one run | edges, crossing level, shift per code |
 | idle | whole IP with the LO sources silent | idle_power_mw, resting gate voltages |
+| core | drawn core alone, one switch of each pair on, tansy_load on IFP and IFN, 10 uA into IREF | tail_error_pct |
 
-The measurement scripts are tested on synthetic waveforms with known answers (a two-tone through a
-known polynomial, written by tests/cases/make_twotone.py and by ngspice in the test), on a matched
-attenuator for the noise script, and on truncated or garbled raw files, swapped tones and tones off
-by a factor of 2, which must fail.
+The project's own rows in signoff/tansy_mixer.toml hold the least Vds of M1 and M2 at 0.1 V or more
+at every corner and both ranges, at code 0 and with both pairs at -4 and at +3, and each pair's
+duty-error sigma over 40 samples at 2 ps or less (open, see signoff/pending). The 20 mismatch samples
+of the least Vds are kept out of CI for their time and recorded by `make corners`.
 
-One circuit fault is planted by signoff in a copy of the project (tests/faults/squarer_feedback_open.patch).
-It leaves the LOP squarer's feedback resistor on a net of its own, so the chain never switches and
-the start-up row must fail.
+The measurement scripts are tested on synthetic waveforms with known answers (two-tones through a known
+polynomial, trapezoids on uneven time grids, a flat netlist for the noise grouping, IM2 phasors on a
+known lattice), and on truncated or garbled raw files, swapped tones or edges and factors of 2, which
+must fail.
 
-`.ci/run` took 5 min 47 s on 8 cores (18.7 CPU-minutes), tests included, on the tree of commit 1518a58.
+Two faults are planted by signoff in a copy of the project. tests/faults/squarer_feedback_open.patch
+leaves the LOP squarer's feedback resistor on a net of its own, so the start-up row must fail.
+tests/faults/tail_riser_via_missing.patch leaves out the via stack that lands the TAIL riser on the Rs
+strap, so LVS of the drawn core must fail.
 
 ### Open items
 
-Everything that is not met or not built yet stands in signoff/pending with its reason: the model and
-the trim search with their rows (IIP3, IIP2 after trim, model agreement), the drawn core and its
-configuration, the layout and model faults, the make targets core, model, iip2-trim and datasheet,
-the trim weights, two crossings that need corners of their own, and the shape of the LO edges.
+Everything that is not met or not built yet stands in signoff/pending with its reason. In short:
+
+- The model, the trim search, the datasheet and their rows (IIP3 on the model, IIP2 after trim, model
+  agreement), and the model fault. These are the third stage.
+- Each pair's duty-error sigma at code 0 is far over 2 ps with the first-cut LO driver, so pair A's
+  range does not cover its offset. The matched driver that reached 2.27 ps on the extracted core broke
+  headroom at slow_cold and the noise estimate at fast_hot.
+- The trim weights, the LO edge shares against the plan's, Rs drawn as whole bars, and the residual
+  IM2 of the drawn quad at slow_cold.
+
 Design failures met on the way are kept in doc/design_notes.rst, and the review of the plan in
 doc/design_review.rst.
