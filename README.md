@@ -206,7 +206,7 @@ extracted core. The groups are combined by equations 11 to 13 of Noise and Nonli
 Active Mixers for Fast and Accurate Estimation (Section III), and the reference is the source at 290 K
 converted from the signal and image sidebands of the first LO harmonic. The figure is an estimate from
 .noise, because ngspice has no periodic noise analysis, and .noise runs at the IF, so it cannot see
-the loss of D1 and D2 at 434 MHz (0.1 to 0.2 dB at hi).
+the loss of D1 and D2 at 434 MHz, which the design review puts at 0.1 to 0.2 dB at hi.
 
 ### Layout
 
@@ -219,8 +219,7 @@ and explicit wires, into build/layout. `make core` builds it and signs it off.
   shorted dummies at the ends.
 - Each switch pair is one diffusion of four 2 um fingers in ABBA order with a dummy at each end. Every
   LO riser has a grounded metal 4 riser beside it at 1.2 um, and a grounded metal 3 track separates the
-  RF gate tracks from the LO tracks, so the P and N lines of each pair see the same neighbours. The four
-  LO lines extract at 3.3 to 3.4 fF.
+  RF gate tracks from the LO tracks, so the P and N lines of each pair see the same neighbours.
 - The tail legs, the reference diode and the LO-driver sink are one diffusion of 25 two-finger units
   with the reference in the middle.
 - Rs1 and Rs2 are whole bars side by side in the middle of a row of the replica's ten copies, so each
