@@ -79,7 +79,7 @@ twotone: venv layout
 	-$(SIGNOFF) sim --out build/twotone $(CONFIG) twotone --corner $(CORNERS) --at range=1 | tee runs/twotone.txt
 	-$(SIGNOFF) sim --out build/twotone_cross $(CROSSINGS) twotone --corner ss_reshigh_hot --at range=1 | tee -a runs/twotone.txt
 
-# Three samples and the nominal netlist, each at code 0 and at one step of each pair, in hi at tt
+# Three samples, each at code 0 and at one step of each pair, in hi at tt
 im2: venv layout
 	mkdir -p runs build/im2/spec/twotone
 	-$(SIGNOFF) sim --out build/im2_a $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0 | tee build/im2_a.txt
