@@ -1,12 +1,11 @@
 """Conversion gain, supply power and transconductor headroom of a conv run."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 from .spectrum import MeasureError, mean, require_tone, two_tone, window
 
 
@@ -33,8 +32,7 @@ def main(argv=None):
     parser.add_argument("--rf2", type=float, help="second RF tone, Hz, for a two-tone run")
     parser.add_argument("--settle", type=float, default=0.3e-6, help="start of the measured window, s")
     args = parser.parse_args(argv)
-    default = "conv.raw" if args.rf2 is None else "twotone.raw"
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
+    path = bench.raw_path(args.raw, "conv.raw" if args.rf2 is None else "twotone.raw")
     try:
         plot = rawfile.last(path, "transient")
         if args.rf2 is None:
@@ -43,11 +41,8 @@ def main(argv=None):
             result = two_tone(plot["time"], plot["vrf"], plot["vif"], args.lo, args.rf, args.rf2, args.settle)
             figures = {"gain_db": result.gain_db, "iip3_dbm": result.iip3_dbm, "iip2_dbm": result.iip2_dbm}
     except (rawfile.RawError, MeasureError, KeyError, OSError) as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return bench.fail("conversion", error)
+    return bench.print_figures(figures)
 
 
 if __name__ == "__main__":

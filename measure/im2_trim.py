@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 from .spectrum import MeasureError, _common_period, dbm_200, floor, phasor, require_tone, window
 
 CODES = range(-4, 4)
@@ -124,8 +124,7 @@ def main(argv=None):
         runs = collect(args.folder, args.raw, args.lo, args.rf, args.rf2, args.settle)
         samples = {number: analyse(mine) for number, mine in runs.items()}
     except (MeasureError, rawfile.RawError, KeyError, OSError) as error:
-        print(f"im2_trim: {error}", file=sys.stderr)
-        return 1
+        return bench.fail("im2_trim", error)
     print(report(samples))
     return 0
 

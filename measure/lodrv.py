@@ -8,12 +8,11 @@ that of the differential gate voltage there.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 from .startup import crossings
 
 LO = 431.92e6
@@ -63,10 +62,7 @@ def duty_errors(time, gates, vdd, start, stop, frequency=LO):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file (default: lodrv_duty.raw in $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lodrv_duty.raw")
+    path = bench.parse_with_raw(argparse.ArgumentParser(description=__doc__), argv, "lodrv_duty.raw").raw
     try:
         plot = rawfile.last(path, "transient")
         time = plot["time"]
@@ -75,11 +71,8 @@ def main(argv=None):
             raise ValueError(f"{path} ends at {time[-1] * 1e9:.0f} ns, before the window")
         figures = duty_errors(time, {name: plot[name] for name in ("loap", "loan", "lobp", "lobn")}, vdd, *WINDOW)
     except (rawfile.RawError, KeyError, ValueError, IndexError, OSError) as error:
-        print(f"lodrv: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return bench.fail("lodrv", error)
+    return bench.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -6,12 +6,11 @@ low frequency, so that the row has no figure.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 
 
 class NoMargin(Exception):
@@ -36,24 +35,18 @@ def phase_margin(frequency, ratio):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file (default: loop.raw in $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.raw")
+    path = bench.parse_with_raw(argparse.ArgumentParser(description=__doc__), argv, "loop.raw").raw
     try:
         plot = rawfile.last(path)
         if not plot.complex:
             raise ValueError(f"{path} holds no complex sweep")
         margin, crossing, gain = phase_margin(np.real(plot["frequency"]), plot["tloop"])
     except NoMargin as reason:
-        print(f"loop: no figure, because {reason}")
-        return 0
+        return bench.no_figure("loop", reason)
     except (rawfile.RawError, KeyError, ValueError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
+        return bench.fail("loop", error)
     print(f"loop: unity crossing at {crossing / 1e6:.4g} MHz, low-frequency return ratio {gain:.3g}")
-    print(f"phase_margin_deg = {margin:.6g}")
-    return 0
+    return bench.print_figures({"phase_margin_deg": margin})
 
 
 if __name__ == "__main__":

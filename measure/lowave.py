@@ -8,15 +8,13 @@ voltage in the second half of each step, as phases of the LO period.
 
 import argparse
 import csv
-import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 from .lodrv import timing
 from .startup import crossings
 
@@ -52,7 +50,7 @@ def pwl(levels, vdd):
     return "pwl(" + " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points) + ")"
 
 
-def deck(header, netlist, root, vdd, range_value):
+def deck(header, netlist, root, vdd, range_volts):
     sources = []
     for pair in "ab":
         for bit in range(3):
@@ -67,15 +65,8 @@ def deck(header, netlist, root, vdd, range_value):
 .include {root}/circuits/tansy_mixer.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vrange range 0 {range_value * vdd}
-Rrfp rfp_c 0 100
-Rrfn rfn_c 0 100
-Crfp rfp_c rfp 10p
-Crfn rfn_c rfn 10p
-Vlop lop_src 0 sin(0 0.3 {LO} 0 0 0)
-Vlon lon_src 0 sin(0 0.3 {LO} 0 0 180)
-Rlop lop_src lop 50
-Rlon lon_src lon 50
+Vrange range 0 {range_volts}
+{bench.ip_drive(LO)}
 {chr(10).join(sources)}
 xdut rfp rfn lop lon ifp ifn iref range ta2 ta1 ta0 tb2 tb1 tb0 vdd 0 tansy_mixer
 Cifp ifp 0 1p
@@ -189,28 +180,20 @@ def main(argv=None):
         if args.raw:
             raw = Path(args.raw)
         else:
-            vdd, range_value = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_RANGE", "1"))
-            text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(), vdd, range_value)
-            (folder / "lowave.sp").write_text(text)
-            run = subprocess.run(["ngspice", "-b", "lowave.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-            (folder / "lowave.log").write_text(run.stdout + run.stderr)
-            if run.returncode != 0:
-                raise ValueError(f"ngspice failed; see {folder / 'lowave.log'}")
+            bench.run_deck(folder, "lowave", deck(**bench.settings()), timeout=1800)
             raw = folder / "lowave.raw"
         plot = rawfile.last(raw, "transient")
         gates = {name: plot[name] for name in ("loap", "loan", "lobp", "lobn")}
         vdd = float(os.environ.get("SIGNOFF_VDD", 0)) or float(max(np.max(wave) for wave in gates.values()))
         shape = edges(plot["time"], gates, SETTLE - 60e-9, SETTLE, vdd)
         rows = measure(plot["time"], {"a": gates["loap"] - gates["loan"], "b": gates["lobn"] - gates["lobp"]}, schedule())
-    except (rawfile.RawError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"lowave: {error}", file=sys.stderr)
-        return 1
+    except (rawfile.RawError, KeyError, ValueError, OSError) as error:
+        return bench.fail("lowave", error)
     with open(folder / "lowave.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["pair", "code", "rise_shift_ps", "fall_shift_ps", "duty_change"])
         writer.writerows(rows)
-    for name, value in shape.items():
-        print(f"{name} = {value:.4g}")
+    bench.print_figures(shape, ".4g")
     for pair in "ab":
         mine = [row for row in rows if row[0] == pair]
         for _, code, rise, fall, duty in mine:

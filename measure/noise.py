@@ -4,14 +4,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 from .lowave import edges
 from .startup import crossings
 
@@ -37,14 +36,7 @@ Rta0 ta0 0 1k
 Rtb2 tb2 0 1k
 Rtb1 tb1 0 1k
 Rtb0 tb0 0 1k
-Rrfp rfp_c 0 100
-Rrfn rfn_c 0 100
-Crfp rfp_c rfp 10p
-Crfn rfn_c rfn 10p
-Vlop lop_src 0 sin(0 0.3 {lo} 0 0 0)
-Vlon lon_src 0 sin(0 0.3 {lo} 0 0 180)
-Rlop lop_src lop 50
-Rlon lon_src lon 50
+{drive}
 xdut rfp rfn lop lon ifp ifn iref range ta2 ta1 ta0 tb2 tb1 tb0 vdd 0 tansy_mixer
 Cifp ifp 0 1p
 Cifn ifn 0 1p
@@ -368,12 +360,7 @@ def check_state(quad, tail, least_vds):
 # SIMULATION
 
 def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b", run.stdout + run.stderr):
-        raise NoiseError(f"ngspice failed on {name}; see {folder / f'{name}.log'}")
+    bench.run_deck(folder, name, text, timeout=1200, strict=True)
 
 
 def probes(pairs, prefix):
@@ -404,7 +391,7 @@ def estimate(folder, settings, vdd, temperature):
 
     # settled LO on the whole IP
     saves = " ".join(f"v(xdut.{net})" for net in LO_NETS) + " " + " ".join(f"v(xdut.{drain})" for drain, _ in pairs)
-    transient = TRANSIENT.format(saves=saves, lo=LO, start=f"{SETTLE - 0.05e-6:.4g}", stop=f"{STOP:.4g}",
+    transient = TRANSIENT.format(saves=saves, drive=bench.ip_drive(LO), start=f"{SETTLE - 0.05e-6:.4g}", stop=f"{STOP:.4g}",
                                  lets="\n".join([f"let {net} = v(xdut.{net})" for net in LO_NETS]
                                                 + [f"let d{index} = v(xdut.{drain})" for index, (drain, _) in enumerate(pairs, 1)]),
                                  **settings)
@@ -443,26 +430,21 @@ def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": Path.cwd(),
-                    "vdd": vdd, "range_volts": vdd * float(os.environ.get("SIGNOFF_RANGE", "1"))}
+        settings = bench.settings()
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError) as error:
-        print(f"noise: the sign-off environment is incomplete: {error}", file=sys.stderr)
-        return 1
+        return bench.fail("noise", f"the sign-off environment is incomplete: {error}")
     try:
-        figures, details = estimate(folder, settings, vdd, temperature)
-    except (NoiseError, rawfile.RawError, KeyError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
+        figures, details = estimate(folder, settings, settings["vdd"], temperature)
+    except (NoiseError, bench.SimulationError, rawfile.RawError, KeyError, OSError) as error:
+        return bench.fail("noise", error)
     print("noise: estimate from .noise at the frozen LO states t1 and T/2, combined by equations 11 to 13 of "
           "Noise and Nonlinearity Modeling of Active Mixers for Fast and Accurate Estimation (Section III)")
     print(f"noise: gate edges {details['edge_rise_share']:.4f} (rise) and {details['edge_fall_share']:.4f} (fall) of the LO period, "
           f"D1 {details['d1_cross_v']:.3f} V and D2 {details['d2_cross_v']:.3f} V at the crossings, "
           f"T/2 frozen with every gate at {details['t2_gate_v']:.3f} V")
     print("noise: .noise runs at the IF, so the loss of D1 and D2 at 434 MHz is not in this estimate")
-    for name, value in {**figures, **details}.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.print_figures({**figures, **details})
 
 
 if __name__ == "__main__":

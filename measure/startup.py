@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import rawfile
+from . import bench, rawfile
 
 GATES = ("loap", "loan", "lobp", "lobn")
 LIMIT_NS = 1000.0
@@ -73,26 +73,21 @@ def settle_time(time, gates, supply, ramp_end, tolerance=0.01, swing_share=0.9):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file (default: startup.raw in $SIGNOFF_DIR)")
     parser.add_argument("--ramp-end", type=float, required=True, help="end of the supply ramp, s")
-    args = parser.parse_args(argv)
+    args = bench.parse_with_raw(parser, argv, "startup.raw")
     # a late LO or IREF, as the deck's parameters lo_start and iref_start, moves the start of the count
     late_lo = float(os.environ.get("SIGNOFF_LO_START", 0))
     late_iref = float(os.environ.get("SIGNOFF_IREF_START", 0))
     start = max(args.ramp_end, late_lo, late_iref + args.ramp_end)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.raw")
     try:
-        plot = rawfile.last(path, "transient")
+        plot = rawfile.last(args.raw, "transient")
         supply = float(plot["vsupply"][-1])
         seconds = settle_time(plot["time"], {name: plot[name] for name in GATES}, supply, start)
     except NeverSettles as reason:
-        print(f"startup: no figure, because {reason}")
-        return 0
+        return bench.no_figure("startup", reason)
     except (rawfile.RawError, KeyError, ValueError, IndexError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_ns = {seconds * 1e9:.6g}")
-    return 0
+        return bench.fail("startup", error)
+    return bench.print_figures({"settle_ns": seconds * 1e9})
 
 
 if __name__ == "__main__":

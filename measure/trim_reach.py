@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bench
+
 CODES = (-4, 0, 3)
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_code_a_(?P<code>-?\d+(\.\d+)?)_sample_(?P<sample>\d+)$")
 
@@ -27,11 +29,7 @@ def read_runs(folder):
         if not match:
             continue
         log = path / "post.log"
-        figures = {}
-        for line in log.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                figures[name.strip()] = float(value)
+        figures = bench.parse_figures(log.read_text())
         if "duty_err_a_ps" not in figures or "slew_a_v_per_ps" not in figures:
             raise ValueError(f"{log} holds no duty error of pair A")
         runs[int(match["sample"]), int(float(match["code"]))] = figures
@@ -125,13 +123,10 @@ def main(argv=None):
         figures = reach(read_runs(args.folder), sigma_pair)
         kinds = netlists(args.folder)
     except (ValueError, OSError, KeyError, StopIteration) as error:
-        print(f"trim_reach: {error}", file=sys.stderr)
-        return 1
+        return bench.fail("trim_reach", error)
     print(f"netlists: {kinds}")
     print(f"switch pair W {width:g} um, L {length:g} um: sigma of the threshold difference {sigma_pair * 1e3:.3f} mV")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return bench.print_figures(figures, ".4g")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import make_twotone
-from measure import conversion, rawfile
+from measure import bench, conversion, rawfile
 from measure.spectrum import MeasureError, two_tone
 
 LO, RF1, RF2 = make_twotone.LO, make_twotone.RF1, make_twotone.RF2
@@ -17,18 +17,20 @@ def cases(tmp_path_factory):
 
 def run(argv, capsys):
     code = conversion.main(argv)
-    output = capsys.readouterr().out
-    values = dict(line.split(" = ") for line in output.strip().split("\n") if " = " in line)
-    return code, {name: float(value) for name, value in values.items()}
+    return code, bench.parse_figures(capsys.readouterr().out)
+
+
+def assert_polynomial(values, gain_tolerance, intercept_tolerance):
+    expected = make_twotone.expected()
+    assert values["gain_db"] == pytest.approx(expected["gain_db"], abs=gain_tolerance)
+    for name in ("iip2_dbm", "iip3_dbm"):
+        assert values[name] == pytest.approx(expected[name], abs=intercept_tolerance)
 
 
 def test_two_tone_known_intermodulation(cases, capsys):
     code, values = run([str(cases / "twotone.raw"), "--lo", str(LO), "--rf", str(RF1), "--rf2", str(RF2)], capsys)
-    expected = make_twotone.expected()
     assert code == 0
-    assert values["gain_db"] == pytest.approx(expected["gain_db"], abs=0.02)
-    assert values["iip2_dbm"] == pytest.approx(expected["iip2_dbm"], abs=0.1)
-    assert values["iip3_dbm"] == pytest.approx(expected["iip3_dbm"], abs=0.1)
+    assert_polynomial(values, 0.02, 0.1)
 
 
 def test_single_tone_gain_power_headroom(cases, capsys):
@@ -124,11 +126,8 @@ def test_raw_written_by_ngspice(tmp_path, capsys):
     (tmp_path / "twotone.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "twotone.sp"], cwd=tmp_path, check=True, capture_output=True)
     code, values = run([str(tmp_path / "ngspice.raw"), "--lo", str(LO), "--rf", str(RF1), "--rf2", str(RF2)], capsys)
-    expected = make_twotone.expected()
     assert code == 0
-    assert values["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
-    assert values["iip2_dbm"] == pytest.approx(expected["iip2_dbm"], abs=0.2)
-    assert values["iip3_dbm"] == pytest.approx(expected["iip3_dbm"], abs=0.2)
+    assert_polynomial(values, 0.05, 0.2)
 
 
 def test_two_tone_reads_its_own_file_from_the_run_folder(cases, tmp_path, monkeypatch, capsys):

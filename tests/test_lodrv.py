@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import make_twotone
-from measure import lodrv
+from measure import bench, lodrv
 
 PERIOD = 1 / lodrv.LO
 VDD = 1.8
@@ -100,9 +100,10 @@ def test_main_prints_figures(tmp_path, capsys):
     time = uneven_grid(0.0, 250e-9)
     write(tmp_path / "lodrv_duty.raw", time, gates(time, 1e-12, -2e-12))
     assert lodrv.main([str(tmp_path / "lodrv_duty.raw")]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["duty_err_a_ps"]) == pytest.approx(1.0, abs=0.05)
-    assert float(printed["duty_err_b_ps"]) == pytest.approx(-2.0, abs=0.05)
+    printed = bench.parse_figures(capsys.readouterr().out)
+    assert len(printed) == 6
+    assert printed["duty_err_a_ps"] == pytest.approx(1.0, abs=0.05)
+    assert printed["duty_err_b_ps"] == pytest.approx(-2.0, abs=0.05)
 
 
 def test_truncated_raw_fails(tmp_path, capsys):

@@ -60,11 +60,18 @@ def test_run_without_figures_fails(tmp_path):
     assert trim_reach.main([str(tmp_path)]) != 0
 
 
+def bench_folder(root, netlists):
+    """The bench's folder of runs as signoff lays it out, with the given netlists beside it."""
+    folder = root / "spec" / "lodrv"
+    folder.mkdir(parents=True)
+    (root / "netlists").mkdir()
+    for name, first_line in netlists.items():
+        (root / "netlists" / name).write_text(first_line + "\n")
+    return folder
+
+
 def test_main_names_the_netlists(tmp_path, capsys):
-    bench = tmp_path / "spec" / "lodrv"
-    bench.mkdir(parents=True)
-    (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists" / "tansy_core.schematic.spice").write_text("* tansy_core\n")
+    bench = bench_folder(tmp_path, {"tansy_core.schematic.spice": "* tansy_core"})
     write_runs(bench, [1.0, -2.0])
     assert trim_reach.main([str(bench)]) == 0
     out = capsys.readouterr().out
@@ -84,11 +91,8 @@ def test_kit_sigma_of_the_switch():
 
 
 def test_extracted_netlist_is_named(tmp_path):
-    folder = tmp_path / "spec" / "lodrv"
-    folder.mkdir(parents=True)
-    (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists" / "tansy_core.spice").write_text("* tansy_core, extracted by Magic\n")
-    (tmp_path / "netlists" / "tansy_lodrv.schematic.spice").write_text("* tansy_lodrv\n")
+    folder = bench_folder(tmp_path, {"tansy_core.spice": "* tansy_core, extracted by Magic",
+                                     "tansy_lodrv.schematic.spice": "* tansy_lodrv"})
     assert trim_reach.netlists(folder) == "tansy_core extracted, tansy_lodrv schematic"
     (tmp_path / "netlists" / "tansy_core.spice").write_text("* tansy_core\n")
     with pytest.raises(ValueError):
