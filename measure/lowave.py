@@ -74,6 +74,7 @@ Cifn ifn 0 1p
 .save v(xdut.loap) v(xdut.loan) v(xdut.lobp) v(xdut.lobn)
 .tran 10p {stop:.4e} {SETTLE - 0.1e-6:.4e} 10p
 .control
+set num_threads=1
 run
 let loap = v(xdut.loap)
 let loan = v(xdut.loan)
@@ -180,7 +181,7 @@ def main(argv=None):
         if args.raw:
             raw = Path(args.raw)
         else:
-            bench.run_deck(folder, "lowave", deck(**bench.settings()), timeout=1800)
+            bench.run_deck(folder, "lowave", deck(**bench.settings()), timeout=1800, strict=True)
             raw = folder / "lowave.raw"
         plot = rawfile.last(raw, "transient")
         gates = {name: plot[name] for name in ("loap", "loan", "lobp", "lobn")}
