@@ -10,7 +10,11 @@ XM2 D2 RFN S2 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82
 * DEGENERATION
 * 360 ohm puts gm Rs near 0.75 at hi. The 500 ohm of the first cut held IIP3 near
 * -0.7 dBm, far past need, and cost about 1 dB of gain at the hot corners.
-XRS1 S1 TAIL VSS sky130_fd_pr__res_high_po w=2.85 l=1.9 $ 360 ohm
-XRS2 S2 TAIL VSS sky130_fd_pr__res_high_po w=2.85 l=1.9 $ 360 ohm
+* Each Rs is two bars of 720 ohm in parallel, so that Rs1 and Rs2 can be drawn
+* interleaved. Series segments would each add a head of about 115 ohm.
+XRS1A S1 TAIL VSS sky130_fd_pr__res_high_po w=2.85 l=5.06 $ 720 ohm
+XRS1B S1 TAIL VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
+XRS2A S2 TAIL VSS sky130_fd_pr__res_high_po w=2.85 l=5.06 $ 720 ohm
+XRS2B S2 TAIL VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
 
 .ends tansy_gm

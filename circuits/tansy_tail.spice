@@ -35,16 +35,11 @@ XMSTTR TREP RANGEB STEER VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * REPLICA
 * A tenth of M1 with ten copies of Rs, so VB follows the pair's Vgs
 XMREP VB VB RS0 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRREP1 RS0 RS1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP4 RS3 RS4 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP5 RS4 RS5 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP6 RS5 RS6 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP7 RS6 RS7 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP8 RS7 RS8 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP9 RS8 RS9 VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
-XRREP10 RS9 TREP VSS sky130_fd_pr__res_high_po w=2.85 l=1.9
+XRREP1 RS0 RS1 VSS sky130_fd_pr__res_high_po w=2.85 l=5.06 $ two copies of Rs each
+XRREP2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
+XRREP3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
+XRREP4 RS3 RS4 VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
+XRREP5 RS4 TREP VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
 
 * TAIL LEVEL
 * The replica stands on a resistor, not on a tail unit, because a saturated unit

@@ -7,11 +7,8 @@
 set gm_w 10            ;# M1, M2 finger
 set gm_l 0.25
 set gm_units 4         ;# two-finger units per side, 80 um each
-set rs_w 2.85          ;# Rs1, Rs2
-set rs_l 1.9
-set rep_rw 2.85        ;# the replica's ten copies of Rs
-set rep_rl 1.9
-set rep_count 10
+set rs_w 2.85          ;# one bar of twice Rs, two in parallel for Rs1 and for Rs2
+set rs_l 5.06          ;# and five in series for the replica's ten copies of Rs
 set sw_w 2             ;# quad finger, two per switch
 set sw_l 0.25
 set unit_w 4           ;# tail finger, two per 10 uA unit
@@ -90,9 +87,9 @@ proc device {cell generator parameters} {
     lappend made $cell
     load tansy_core
 }
-proc place {cell x y} {
+proc place {cell x y {orientation ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
+    if {$orientation eq ""} { getcell $cell child 0 0 } else { getcell $cell $orientation child 0 0 }
 }
 
 # Substrate tap row (VSS) and n-well tap row (VDD), with metal 1 along them
@@ -137,13 +134,13 @@ set xc 41.0            ;# axis of the differential core
 set yt 5.0             ;# tail array
 set yr 16.0            ;# Rs row
 set yg 33.0            ;# transconductor
-set yq 46.0            ;# quad
+set yq 49.0            ;# quad
 set yl 33.0            ;# range switching and inverter
 set xp 63.0            ;# replica feed mirror
 set ring_x1 0.8
 set ring_x2 83.0
 set ring_y1 1.0
-set ring_y2 51.0
+set ring_y2 54.0
 set m2w 0.3
 set m3w 0.4
 set m4w 0.4
@@ -292,30 +289,35 @@ rect m1 $rbp_b [expr {$yr - 1.0}] $rbn_b [expr {$yr + 1.0}]
 via13 [expr {($rbp_b + $rbn_b) / 2.0}] $y_vb
 
 # RS ROW
-# Rs1 and Rs2 are whole bars in the middle, with five replica copies on each side as their
-# neighbours. Splitting them would cost accuracy: each series segment adds a head of about
-# 115 ohm in the kit's model, and two parallel 1.41 um bars fall outside the 1% width match.
-set rs_pitch [expr {$rs_w + 0.48}]
-set rep_pitch [expr {$rep_rw + 0.48}]
-set half_rep [expr {$rep_count / 2}]
-device tc_rs [generator_of res $rs_w] [list w $rs_w l $rs_l guard 0 nx 2]
-device tc_rep [generator_of res $rep_rw] [list w $rep_rw l $rep_rl guard 0 nx $half_rep]
-place tc_rs $xc $yr
-set group_offset [expr {$rs_pitch / 2.0 + ($rs_w + $rep_rw) / 2.0 + 0.48 + ($half_rep - 1) * $rep_pitch / 2.0}]
-place tc_rep [expr {$xc - $group_offset}] $yr
-place tc_rep [expr {$xc + $group_offset}] $yr
-set rs1_x [expr {$xc - $rs_pitch / 2.0}]
-set rs2_x [expr {$xc + $rs_pitch / 2.0}]
+# Every bar in the row is the same res_high_po bar of twice Rs. Rs1 is bars a1 and a2 in parallel
+# and Rs2 bars b1 and b2, interleaved as a1 b1 b2 a2 in the middle. The replica's five bars in
+# series sit two on the left and three on the right, and a dummy bar tied to VSS ends the row on
+# each side. A series split would not do, because each extra head adds about 115 ohm in the
+# kit's model.
+set bar_pitch [expr {$rs_w + 0.48}]
+set row_kinds {dummy rep rep a b b a rep rep rep dummy}
+set row_count [llength $row_kinds]
+device tc_bar [generator_of res $rs_w] [list w $rs_w l $rs_l guard 0]
+set positions {}
+for {set k 0} {$k < $row_count} {incr k} {
+    set x [expr {$xc + ($k - 4.5) * $bar_pitch}]
+    place tc_bar $x $yr
+    lappend positions $x
+}
 set rs_top [expr {$yr + [head_y $rs_l]}]
 set rs_bottom [expr {$yr - [head_y $rs_l]}]
-set rep_top [expr {$yr + [head_y $rep_rl]}]
-set rep_bottom [expr {$yr - [head_y $rep_rl]}]
-set positions {}
-for {set i 0} {$i < $half_rep} {incr i} {
-    lappend positions [expr {$xc - $group_offset + ($i - ($half_rep - 1) / 2.0) * $rep_pitch}]
-}
-for {set i 0} {$i < $half_rep} {incr i} {
-    lappend positions [expr {$xc + $group_offset + ($i - ($half_rep - 1) / 2.0) * $rep_pitch}]
+set rep_top $rs_top
+set rep_bottom $rs_bottom
+set rs1_x [lindex $positions 3]
+set rs2_x [lindex $positions 6]
+
+# Dummy bars, both heads on a p-tap column outside the row
+set dummy_tap [expr {$rs_w / 2.0 + 1.2}]
+foreach {k side} {0 -1 10 1} {
+    set x [lindex $positions $k]
+    set tap [expr {$x + $side * $dummy_tap}]
+    tapcol p $tap [expr {$rs_bottom - 0.4}] [expr {$rs_top + 0.4}]
+    foreach y [list $rs_top $rs_bottom] { rect m1 $x [expr {$y - 0.3}] $tap [expr {$y + 0.3}] }
 }
 
 # Rs1 and Rs2 share TAIL at the bottom
@@ -325,15 +327,14 @@ wire m4 $xc $y_tail $xc $rs_bottom $m4w
 
 # Replica chain from the right end (RS0, next to MREP) to the left end (TREP)
 set chain {}
-for {set i [expr {$rep_count - 1}]} {$i >= $half_rep} {incr i -1} { lappend chain [lindex $positions $i] }
-for {set i [expr {$half_rep - 1}]} {$i >= 0} {incr i -1} { lappend chain [lindex $positions $i] }
+foreach k {9 8 7 2 1} { lappend chain [lindex $positions $k] }
 set end top
-for {set i 0} {$i < $rep_count - 1} {incr i} {
+for {set i 0} {$i < [llength $chain] - 1} {incr i} {
     set here [lindex $chain $i]
     set next [lindex $chain [expr {$i + 1}]]
     set end [expr {$end eq "top" ? "bottom" : "top"}]
     set y [expr {$end eq "top" ? $rep_top : $rep_bottom}]
-    if {abs($next - $here) < 1.5 * $rep_pitch} {
+    if {abs($next - $here) < 1.5 * $bar_pitch} {
         rect m1 $here [expr {$y - 0.3}] $next [expr {$y + 0.3}]
     } else {
         # Around Rs1 and Rs2, below the row
@@ -350,14 +351,19 @@ set rep_end [lindex $chain end]
 set trep_end [expr {$end eq "top" ? "bottom" : "top"}]
 set y_trep_head [expr {$trep_end eq "top" ? $rep_top : $rep_bottom}]
 
-# MREP beside the row's right end: source to RS0, gate and drain on VB
-set x_mrep [expr {[lindex $positions end] + $rep_rw / 2.0 + 1.9}]
+# MREP beside the row's right end: source to RS0, gate and drain on VB. RS0 crosses the
+# dummy's tie on metal 2.
+set x_mrep [expr {[lindex $positions end] + $dummy_tap + 1.9}]
 device tc_mrep [generator_of nfet 0] [list w $rep_w l $rep_l nf 1 guard 0]
 place tc_mrep $x_mrep $yr
 set mrep_p [expr {$rep_l + 0.29}]
 set mrep_s [expr {$x_mrep - $mrep_p / 2.0}]
 set mrep_d [expr {$x_mrep + $mrep_p / 2.0}]
-rect m1 $rep_start [expr {$rep_top - 0.3}] $mrep_s [expr {$rep_top + 0.3}]
+set y_rs0 [expr {$yr + 2.5}]
+via1 $rep_start $rep_top
+wire m2 $rep_start $rep_top $mrep_s $rep_top $m2w
+wire m2 $mrep_s $rep_top $mrep_s $y_rs0 $m2w
+via1 $mrep_s $y_rs0
 set mrep_pad [expr {$yr + [pad_y nfet $rep_w]}]
 rect m1 $x_mrep [expr {$yr + $rep_w / 2.0 - 0.2}] [expr {$mrep_d + 0.115}] [expr {$mrep_pad + 0.115}]
 via13 $mrep_d $y_vb
@@ -388,7 +394,7 @@ set x_rfp_join [expr {$xc - $gm_half - 1.2}]
 set x_rfn_join [expr {$xc + $gm_half + 1.2}]
 set x_gm_first [expr {$xc - $gm_half + $gm_pitch - $gm_p}]
 set x_gm_last [expr {$xc + $gm_half - $gm_pitch + $gm_p}]
-foreach y [list $y_d1 $y_d2 $y_s1 $y_s2] { wire m2 $x_gm_first $y $x_gm_last $y $m2w }
+foreach y [list $y_d1 $y_d2 $y_s1 $y_s2] { wire m2 [expr {min($x_gm_first, $xc - 7.1)}] $y [expr {max($x_gm_last, $xc + 7.1)}] $y $m2w }
 set rfp_top {}
 set rfp_bot {}
 set rfn_top {}
@@ -424,9 +430,10 @@ for {set i 0} {$i < $gm_count} {incr i} {
 set gm_tap_y [expr {$gm_w / 2.0 + 1.4}]
 taprow p [expr {$xc - $gm_half - 0.7}] [expr {$yg + $gm_tap_y}] [expr {$xc + $gm_half + 0.7}]
 taprow p [expr {$xc - $gm_half - 0.7}] [expr {$yg - $gm_tap_y}] [expr {$xc + $gm_half + 0.7}]
-wire m3 $x_rfp_join $y_rfp_top [tcl::mathfunc::max {*}$rfp_top] $y_rfp_top $m3w
+# The upper RF tracks both run the full width, so that each LO line above sees both alike
+wire m3 $x_rfp_join $y_rfp_top [expr {$x_rfn_join - 0.6}] $y_rfp_top $m3w
 wire m3 $x_rfp_join $y_rfp_bot [tcl::mathfunc::max {*}$rfp_bot] $y_rfp_bot $m3w
-wire m3 [tcl::mathfunc::min {*}$rfn_top] $y_rfn_top $x_rfn_join $y_rfn_top $m3w
+wire m3 [expr {$x_rfp_join + 0.6}] $y_rfn_top $x_rfn_join $y_rfn_top $m3w
 wire m3 [tcl::mathfunc::min {*}$rfn_bot] $y_rfn_bot $x_rfn_join $y_rfn_bot $m3w
 via3 $x_rfp_join $y_rfp_top
 via3 $x_rfp_join $y_rfp_bot
@@ -435,33 +442,36 @@ via3 $x_rfn_join $y_rfn_bot
 wire m4 $x_rfp_join $c_rfp $x_rfp_join $y_rfp_top $m4w
 wire m4 $x_rfn_join $c_rfn $x_rfn_join $y_rfn_top $m4w
 
-# Sources down to Rs1 and Rs2, risers of equal length
-via24 $rs1_x $y_s1
-via24 $rs2_x $y_s2
-via14 $rs1_x $rs_top
-via14 $rs2_x $rs_top
-wire m4 $rs1_x $rs_top $rs1_x $y_s1 $m4w
-wire m4 $rs2_x $rs_top $rs2_x $y_s1 $m4w
+# Sources down to the Rs bars, risers of equal length
+foreach k {3 4 5 6} y [list $y_s1 $y_s2 $y_s2 $y_s1] {
+    set x [lindex $positions $k]
+    via24 $x $y
+    via14 $x $rs_top
+    wire m4 $x $rs_top $x $y_s1 $m4w
+}
 
 # QUAD
-# Each pair is one diffusion IFx | D | IFy | D | IFx with the gates in ABBA order, so each LO
-# line has one contact on top and one at the bottom. Dummies at both ends of each pair.
+# Each switch is a two-finger diffusion D | IF | D. The N switch is the P switch flipped about the
+# pair's axis, so the two halves of a pair, their LO lines, drains and neighbours are mirror
+# images. The kit's generator alternates the gate contacts of a multi-finger device, and only the
+# flip puts them in mirror order (P: bottom, top; N: top, bottom). Dummies at both ends of each pair.
 set sw_p [expr {$sw_l + 0.29}]
-set qx 4.0
+set sw_half [expr {$sw_p + 0.30}]     ;# switch centre from the pair's axis, 0.31 um diffusion gap
 set lo_reach 2.8
-set lo_near 3.0
-set lo_far 3.8
-device tc_pair [generator_of nfet 0] [list w $sw_w l $sw_l nf 4 guard 0]
+set lo_track 3.0
+set lo_shield 1.2
+set lo_gap 6.2                        ;# between the two shields on the core's axis
+set qx [expr {$lo_reach + $lo_shield + $lo_gap / 2.0}]
+device tc_switch [generator_of nfet 0] [list w $sw_w l $sw_l nf 2 guard 0]
 device tc_qdummy [generator_of nfet 0] [list w $sw_w l $sw_l nf 1 guard 0]
 set q_via [gate_via_y nfet $sw_w]
 set q_pad [pad_y nfet $sw_w]
 set y_ifp [expr {$yq + 0.55}]
 set y_ifn [expr {$yq - 0.55}]
 set y_lo_top [expr {$ring_y2 - 0.6}]
-set dummy_offset [expr {2 * $sw_p + 0.145 + 0.27 + $sw_p / 2.0 + 0.145 + 0.04}]
-set lo_shield 1.2
-set x_ifp_riser [expr {$xc - $qx - $lo_reach - 2 * $lo_shield}]
-set x_ifn_riser [expr {$xc + $qx + $lo_reach + 2 * $lo_shield}]
+set dummy_offset [expr {$sw_half + $sw_p + 0.145 + 0.27 + $sw_p / 2.0 + 0.145 + 0.04}]
+set x_ifp_riser [expr {$xc - $qx - $lo_reach - 2 * $lo_shield - $lo_gap}]
+set x_ifn_riser [expr {$xc + $qx + $lo_reach + 2 * $lo_shield + $lo_gap}]
 # Both IF lines span both risers, so that every LO riser crosses each of them once
 wire m2 $x_ifp_riser $y_ifp $x_ifn_riser $y_ifp $m2w
 wire m2 $x_ifp_riser $y_ifn $x_ifn_riser $y_ifn $m2w
@@ -474,68 +484,68 @@ pin IFN m4 $x_ifn_riser $y_lo_top
 taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq + 2.3}] [expr {$xc + $qx + $dummy_offset + 0.6}]
 taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq - 2.3}] [expr {$xc + $qx + $dummy_offset + 0.6}]
 
-proc quad_pair {c ifa ifb d lo_p lo_n} {
-    global yq sw_p sw_w q_via q_pad y_ifp y_ifn lo_reach lo_near lo_far y_lo_top dummy_offset m2w m3w m4w
-    place tc_pair $c $yq
+proc quad_pair {c if_p if_n lo_p lo_n} {
+    global yq sw_p sw_half q_via q_pad y_ifp y_ifn lo_reach lo_track y_lo_top dummy_offset m2w m3w m4w
+    set ys [dict create IFP $y_ifp IFN $y_ifn]
+    place tc_switch [expr {$c - $sw_half}] $yq
+    place tc_switch [expr {$c + $sw_half}] $yq h
     foreach side {-1 1} {
         set x [expr {$c + $side * $dummy_offset}]
         place tc_qdummy $x $yq
         rect m1 [expr {$x - $sw_p / 2.0 - 0.115}] [expr {$yq - $q_pad - 0.115}] [expr {$x + $sw_p / 2.0 + 0.115}] [expr {$yq + $q_pad + 0.115}]
         rect m1 [expr {$x - 0.3}] [expr {$yq - 2.3}] [expr {$x + 0.3}] [expr {$yq + 2.3}]
     }
-    set ys [dict create IFP $y_ifp IFN $y_ifn]
-    via1 [expr {$c - 2 * $sw_p}] [dict get $ys $ifa]
-    via1 [expr {$c + 2 * $sw_p}] [dict get $ys $ifa]
-    via1 $c [dict get $ys $ifb]
-    via1 [expr {$c - $sw_p}] $yq
-    via1 [expr {$c + $sw_p}] $yq
-    wire m2 [expr {$c - $sw_p}] $yq [expr {$c + $sw_p}] $yq $m2w
+
+    # Drains to the IF lines, sources joined on the pair's axis
+    via1 [expr {$c - $sw_half}] [dict get $ys $if_p]
+    via1 [expr {$c + $sw_half}] [dict get $ys $if_n]
+    foreach x [list [expr {$c - $sw_half - $sw_p}] [expr {$c - $sw_half + $sw_p}] \
+                    [expr {$c + $sw_half - $sw_p}] [expr {$c + $sw_half + $sw_p}]] {
+        via1 $x $yq
+    }
+    wire m2 [expr {$c - $sw_half - $sw_p}] $yq [expr {$c + $sw_half + $sw_p}] $yq $m2w
     via24 $c $yq
-    # Gate contacts: finger 0 bottom, 1 top, 2 bottom, 3 top
-    set f0 [expr {$c - 1.5 * $sw_p}]
-    set f1 [expr {$c - 0.5 * $sw_p}]
-    set f2 [expr {$c + 0.5 * $sw_p}]
-    set f3 [expr {$c + 1.5 * $sw_p}]
+
+    # Gate contacts: outer fingers at the bottom, inner fingers on top
+    set outer [expr {$sw_half + $sw_p / 2.0}]
+    set inner [expr {$sw_half - $sw_p / 2.0}]
     set top [expr {$yq + $q_via}]
     set bot [expr {$yq - $q_via}]
-    foreach {x y0 y1} [list $f3 $top [expr {$yq + $lo_near}] $f0 $bot [expr {$yq - $lo_far}] \
-                            $f1 $top [expr {$yq + $lo_far}] $f2 $bot [expr {$yq - $lo_near}]] {
-        via1 $x $y0
-        wire m2 $x $y0 $x $y1 $m2w
-        via2 $x $y1
+    foreach {side lo} [list -1 $lo_p 1 $lo_n] {
+        set xr [expr {$c + $side * $lo_reach}]
+        set xo [expr {$c + $side * $outer}]
+        set xi [expr {$c + $side * $inner}]
+        foreach {x y0 y1} [list $xo $bot [expr {$yq - $lo_track}] $xi $top [expr {$yq + $lo_track}]] {
+            via1 $x $y0
+            wire m2 $x $y0 $x $y1 $m2w
+            via2 $x $y1
+            wire m3 $xr $y1 $x $y1 $m3w
+            via3 $xr $y1
+        }
+        wire m4 $xr [expr {$yq - $lo_track}] $xr $y_lo_top $m4w
+        pin $lo m4 $xr $y_lo_top
     }
-    set xp [expr {$c - $lo_reach}]
-    set xn [expr {$c + $lo_reach}]
-    wire m3 $xp [expr {$yq + $lo_near}] $f3 [expr {$yq + $lo_near}] $m3w
-    wire m3 $xp [expr {$yq - $lo_far}] $f0 [expr {$yq - $lo_far}] $m3w
-    wire m3 $f1 [expr {$yq + $lo_far}] $xn [expr {$yq + $lo_far}] $m3w
-    wire m3 $f2 [expr {$yq - $lo_near}] $xn [expr {$yq - $lo_near}] $m3w
-    via3 $xp [expr {$yq + $lo_near}]
-    via3 $xp [expr {$yq - $lo_far}]
-    via3 $xn [expr {$yq + $lo_far}]
-    via3 $xn [expr {$yq - $lo_near}]
-    # Both risers start at the far track, so the four LO lines are drawn alike
-    wire m4 $xp [expr {$yq - $lo_far}] $xp $y_lo_top $m4w
-    wire m4 $xn [expr {$yq - $lo_far}] $xn $y_lo_top $m4w
-    pin $lo_p m4 $xp $y_lo_top
-    pin $lo_n m4 $xn $y_lo_top
 }
-quad_pair [expr {$xc - $qx}] IFP IFN D1 LOAP LOAN
-quad_pair [expr {$xc + $qx}] IFN IFP D2 LOBP LOBN
+quad_pair [expr {$xc - $qx}] IFP IFN LOAP LOAN
+quad_pair [expr {$xc + $qx}] IFN IFP LOBP LOBN
 
 # LO SHIELDS
-# Every LO riser gets a grounded metal 4 riser beside it at the same spacing, with the
-# IF risers outside. The inner risers LOAN and LOBP otherwise face each other in
-# opposite phase while LOAP and LOBN face the IF risers, and at slow_cold that
-# imbalance of a few tenths of a fF set the IM2 leak.
-foreach x [list [expr {$xc - $qx - $lo_reach - $lo_shield}] $xc [expr {$xc + $qx + $lo_reach + $lo_shield}]] {
-    wire m4 $x [expr {$yq - $lo_far}] $x $ring_y2 $m4w
+# Every LO riser has a grounded metal 4 riser 1.2 um away on each side of the pair and a second
+# one beyond it, so the third neighbour of LOAN and LOBP (the other pair's riser) mirrors that of
+# LOAP and LOBN (the IF riser). Opposite LO phases facing each other across one shield broke the
+# P/N symmetry of each pair and set the IM2 leak at slow_cold.
+set shield_x {}
+foreach offset [list [expr {$lo_gap / 2.0}] [expr {$qx + $lo_reach + $lo_shield}] [expr {$qx + $lo_reach + $lo_shield + $lo_gap}]] {
+    lappend shield_x [expr {$xc - $offset}] [expr {$xc + $offset}]
+}
+foreach x $shield_x {
+    wire m4 $x [expr {$yq - $lo_track}] $x $ring_y2 $m4w
     via14 $x $ring_y2
 }
 
 # Grounded metal 3 track between the RF gate tracks and the quad's lowest LO tracks. Unshielded,
 # RFN reached LOAN and LOBP more than LOAP and LOBN.
-set y_rf_shield [expr {($y_rfn_top + $yq - $lo_far) / 2.0}]
+set y_rf_shield [expr {($y_rfn_top + $yq - $lo_track) / 2.0}]
 set x_rf_shield1 [expr {$xc - $gm_half - 0.4}]
 set x_rf_shield2 [expr {$xc + $gm_half + 0.4}]
 wire m3 [expr {$x_rf_shield1 - 1.0}] $y_rf_shield [expr {$x_rf_shield2 + 1.0}] $y_rf_shield 0.3
