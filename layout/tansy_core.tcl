@@ -134,7 +134,7 @@ set xc 41.0            ;# axis of the differential core
 set yt 5.0             ;# tail array
 set yr 16.0            ;# Rs row
 set yg 33.0            ;# transconductor
-set yq 49.0            ;# quad
+set yq 49.0            ;# quad, clear of the transconductor's RF contacts
 set yl 33.0            ;# range switching and inverter
 set xp 63.0            ;# replica feed mirror
 set ring_x1 0.8
@@ -144,6 +144,15 @@ set ring_y2 54.0
 set m2w 0.3
 set m3w 0.4
 set m4w 0.4
+
+# QUAD SPACING
+# Magic counts coupling up to 8 um from an edge. Through two grounded risers 1.2 um apart, the
+# facing LO risers of the two pairs (opposite phases) still shared 52 aF at 3.6 um, so the gap
+# between the shields on the core's axis puts them 8 um apart.
+set lo_reach 2.8       ;# LO riser from its pair's axis
+set lo_shield 1.2
+set lo_gap 6.2
+set qx [expr {$lo_reach + $lo_shield + $lo_gap / 2.0}]   ;# pair axis from the core's axis
 
 # ROUTING CHANNEL UNDER THE TRANSCONDUCTOR
 set c_vdd 20.5
@@ -394,7 +403,8 @@ set x_rfp_join [expr {$xc - $gm_half - 1.2}]
 set x_rfn_join [expr {$xc + $gm_half + 1.2}]
 set x_gm_first [expr {$xc - $gm_half + $gm_pitch - $gm_p}]
 set x_gm_last [expr {$xc + $gm_half - $gm_pitch + $gm_p}]
-foreach y [list $y_d1 $y_d2 $y_s1 $y_s2] { wire m2 [expr {min($x_gm_first, $xc - 7.1)}] $y [expr {max($x_gm_last, $xc + 7.1)}] $y $m2w }
+# The lines reach out to the D risers under the pairs
+foreach y [list $y_d1 $y_d2 $y_s1 $y_s2] { wire m2 [expr {min($x_gm_first, $xc - $qx)}] $y [expr {max($x_gm_last, $xc + $qx)}] $y $m2w }
 set rfp_top {}
 set rfp_bot {}
 set rfn_top {}
@@ -457,11 +467,7 @@ foreach k {3 4 5 6} y [list $y_s1 $y_s2 $y_s2 $y_s1] {
 # flip puts them in mirror order (P: bottom, top; N: top, bottom). Dummies at both ends of each pair.
 set sw_p [expr {$sw_l + 0.29}]
 set sw_half [expr {$sw_p + 0.30}]     ;# switch centre from the pair's axis, 0.31 um diffusion gap
-set lo_reach 2.8
 set lo_track 3.0
-set lo_shield 1.2
-set lo_gap 6.2                        ;# between the two shields on the core's axis
-set qx [expr {$lo_reach + $lo_shield + $lo_gap / 2.0}]
 device tc_switch [generator_of nfet 0] [list w $sw_w l $sw_l nf 2 guard 0]
 device tc_qdummy [generator_of nfet 0] [list w $sw_w l $sw_l nf 1 guard 0]
 set q_via [gate_via_y nfet $sw_w]
@@ -530,10 +536,11 @@ quad_pair [expr {$xc - $qx}] IFP IFN LOAP LOAN
 quad_pair [expr {$xc + $qx}] IFN IFP LOBP LOBN
 
 # LO SHIELDS
-# Every LO riser has a grounded metal 4 riser 1.2 um away on each side of the pair and a second
-# one beyond it, so the third neighbour of LOAN and LOBP (the other pair's riser) mirrors that of
-# LOAP and LOBN (the IF riser). Opposite LO phases facing each other across one shield broke the
-# P/N symmetry of each pair and set the IM2 leak at slow_cold.
+# Each LO riser has a grounded metal 4 riser 1.2 um outside it and a second one a gap further
+# out, on the core's axis as on the outer side, so that both halves of a pair see the same
+# neighbours. With bare risers LOAN and LOBP faced each other in opposite phase while LOAP and
+# LOBN faced the IF risers, and that imbalance of a few tenths of a fF set the IM2 leak at
+# slow_cold.
 set shield_x {}
 foreach offset [list [expr {$lo_gap / 2.0}] [expr {$qx + $lo_reach + $lo_shield}] [expr {$qx + $lo_reach + $lo_shield + $lo_gap}]] {
     lappend shield_x [expr {$xc - $offset}] [expr {$xc + $offset}]
