@@ -5,11 +5,11 @@
 * The diode closes through 37 kohm so that its drain sits near TAIL and the
 * mirror ratio holds without cascodes.
 XRDROP IREF DREF VSS sky130_fd_pr__res_high_po w=0.69 l=77.4
-XMREF DREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMREF DREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * TAIL LEGS
-XMLO TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 60 uA, always on
-XMHI TAIL GATEHI VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.1 ps=132.6 $ 140 uA more at hi
+XMLO TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 60 uA, always on
+XMHI TAIL GATEHI VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ 140 uA more at hi
 
 * RANGE SWITCHING
 XMPASS IREF RANGE GATEHI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,10 +18,10 @@ XMINVN RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 XMINVP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * LO DRIVER SINK
-XMBLO IBLO IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBLO IBLO IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * REPLICA FEED
-XMPSNK PGATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPSNK PGATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPDIO PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=10 ad=2.32 as=2.784 pd=18.9 ps=22.68
 XMPREP VB PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=1 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56 $ 3 uA
 XMPSTR STEER PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=1 nf=7 ad=1.856 as=1.856 pd=15.12 ps=15.12 $ 7 uA
