@@ -5,7 +5,7 @@ tansy_lodrv squarer bias loop gain
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IBLO iblo 0 10u
-XBIAS iblo nb ns vdd 0 tansy_lodrv_bias
+XBIAS iblo nb ns np vdd 0 tansy_lodrv_bias
 
 * SQUARER WITH THE LOOP BROKEN AT FB/IN
 * LO source off, so the MIM returns to ground through its 50 ohm.
@@ -16,7 +16,7 @@ IINJ 0 in dc 0 ac 0
 
 * PRODUCT LOAD ON OUT
 * The pre-driver with its two finals at code 0 and gate plus wire loads.
-XPD out pd ns vdd 0 tansy_lodrv_predrv
+XPD out pd np vdd 0 tansy_lodrv_predrv
 Cwpd pd 0 5f
 XFP pd gp iblo nb 0 vdd vdd vdd 0 vdd vdd vdd vdd 0 tansy_lodrv_final
 XFN pd gn iblo nb vdd 0 0 0 vdd 0 0 0 vdd 0 tansy_lodrv_final

@@ -1,38 +1,50 @@
 * BIAS
-* The tail block sinks IBLO, so the pin node itself is the PMOS bias line.
-.subckt tansy_lodrv_bias IBLO NB NS VDD VSS
+* The tail block sinks IBLO, so the pin node itself is the pull-up bias line PB.
+.subckt tansy_lodrv_bias IBLO NB NS NP VDD VSS
 XMREF IBLO IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high density keeps the final starve devices small
 XMPN NB IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ final pull-down reference
-XMPS NS IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squarer and pre-driver sink reference
-* The sink line must be decoupled. Without it the finals' edges kick NS through
-* the shared mirrors, and with no LO the chain oscillates near 125 MHz.
+XMPS NS IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 uA
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ squarer NMOS reference
+XMPD NP IBLO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 uA
+XMND NP NP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver NMOS reference
+
+* decoupling
+* Every LO edge kicks PB and NB through the starve devices, and without the
+* MIMs there one pair's code moves the other pair's duty. Without the MIM on
+* NS the chain oscillated near 125 MHz with no LO.
+XCPB IBLO VDD sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pF
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pF
+XCNP NP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 .ends
 
 * SQUARER
-* A PMOS stage on a constant sink, self-biased by the feedback resistor. The
-* NMOS switch of a plain inverter was dropped because Vtn + |Vtp| exceeds VDD
-* at slow_cold, where it left the stage near 1 uA in weak inversion. FB is
-* brought out so that the loop testbench can break the bias loop.
+* A self-biased push-pull stage. The NMOS gate takes the LO through its own MIM
+* and rests on NS through 20 kohm, so the stage idles at 60 uA and slews hard
+* both ways. With the sink held at a constant current, the falling edge was
+* slew-limited and the sinks' mismatch gave 11 to 13 ps of duty error. Vtn + |Vtp|
+* exceeds VDD at slow_cold, so the stage is never a plain inverter. FB is brought
+* out so that the loop testbench can break the bias loop.
 .subckt tansy_lodrv_squarer LO IN FB OUT NS VDD VSS
-.param wp=2 lp=0.25 ws=4 lr=100
-XC1 IN LO sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMS OUT NS VSS VSS sky130_fd_pr__nfet_01v8 w={ws} l=0.5 nf=1 ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)} $ 20 uA
-XR1 OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l={lr} $ 100 kohm
+XC1 IN LO sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, the dominant pole of the bias loop
+XC2 GN LO sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.1 pF, five times the NMOS gate
+XR2 GN NS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ area for matching
+XMS OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 60 uA
+XR1 OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, keeps R1 C1 near 100 ns for start-up
 .ends
 
 * PRE-DRIVER
-* A scaled copy of the squarer, so its trip point tracks the squarer bias over
-* process. The PMOS is twice the squarer's and the sink 2.75 times, so with no
-* LO the PMOS carries 40 uA into a 55 uA sink and the output rests low. Must be
-* biased from NS, the squarer's own sink line, to keep that ratio.
+* Push-pull like the squarer, with its NMOS gate coupled from the input and
+* resting on NP. The PMOS is two thirds of the squarer's and carries 40 uA at
+* the squarer's bias against an 80 uA sink, so with no LO the output rests low
+* and the gates at VDD. Its trip point follows the squarer's bias over process.
 .subckt tansy_lodrv_predrv IN OUT NB VDD VSS
-.param wp=4 lp=0.25 ws=11
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMS OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w={ws} l=0.5 nf=1 ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)} $ 55 uA
+XC1 GN IN sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF
+XR1 GN NB VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMS OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA
 .ends
 
 * TRIM COMPLEMENT
@@ -52,8 +64,8 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 .subckt tansy_lodrv_final IN OUT PB NB U4 U2 U1 U0 D4 D2 D1 D0 VDD VSS wu=36 wd=9 nu=1 nd=1 llu=0.5 lld=0.5 wsu=0.42 wsd=0.42
 
 * main stack
-XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ pull-up about 1.5x the pull-down
-XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad={2*0.29} as={2*2*0.29} pd={2*(2+0.29)} ps={4*(2+0.29)} $ small, loads the class-A pre-driver
+XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ far above the pull-down, so the falls carry most of the trim
+XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad={4*0.29} as={2*4*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)} $ rises as fast as the fall, so the pairs cross near mid-rail
 XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad={1*0.29} as={2*1*0.29} pd={2*(1+0.29)} ps={4*(1+0.29)}
 XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve
 
@@ -80,13 +92,13 @@ XED0 D0S D0 VSS VSS sky130_fd_pr__nfet_01v8 w={wsd} l=0.15 nf=1 ad={wsd*0.29} as
 
 * LO DRIVER
 .subckt tansy_lodrv LOP LON IBLO TRIMA2 TRIMA1 TRIMA0 TRIMB2 TRIMB1 TRIMB0 LOAP LOAN LOBP LOBN VDD VSS
-XBIAS IBLO NB NS VDD VSS tansy_lodrv_bias
+XBIAS IBLO NB NS NP VDD VSS tansy_lodrv_bias
 
 * squarers and pre-drivers
 XSQP LOP INP INP SQP NS VDD VSS tansy_lodrv_squarer
 XSQN LON INN INN SQN NS VDD VSS tansy_lodrv_squarer
-XPDP SQP PDP NS VDD VSS tansy_lodrv_predrv
-XPDN SQN PDN NS VDD VSS tansy_lodrv_predrv
+XPDP SQP PDP NP VDD VSS tansy_lodrv_predrv
+XPDN SQN PDN NP VDD VSS tansy_lodrv_predrv
 Cwpdp PDP VSS 5f $ wire estimate
 Cwpdn PDN VSS 5f $ wire estimate
 

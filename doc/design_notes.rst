@@ -98,9 +98,10 @@ LO driver
   squarer's sink current enough to flip the pre-driver, whose trip point lies only a little above the
   squarer's bias. A 0.5 pF MIM from NS to VSS in the bias block stops it. The gates now rest at VDD at
   tt, slow_cold and fast_hot, and the idle power at lo is 0.46 mW at tt against 0.60 mW running.
-The notes from here to the end of this section come from the matched driver of commit ae00e80. The
-fixes they describe were made in that driver, which was not kept (see the last note), so the driver
-in circuits/ is still the first cut described above.
+
+The notes from here on come from the matched driver of commit ae00e80. Its bias lines, squarers and
+pre-drivers are the ones in circuits/ today. Its finals, with unit-finger starve mirrors, were replaced
+by the finals of the first cut (last notes of this section).
 
 - **Duty error of 11 to 13 ps from slew-limited edges.** The first squarer and pre-driver each sat on a
   constant-current sink, so every falling edge was a ramp of the sink current into the next stage,
@@ -159,12 +160,52 @@ in circuits/ is still the first cut described above.
   the top of its ramp while the falling gate has only begun to fall. Headroom and matching pull the
   crossing level in opposite directions in this driver, so a final that keeps its slew at a high
   crossing is needed for both.
-- **Matched driver not kept.** The driver with push-pull squarers and pre-drivers and unit-finger
-  starve mirrors (commit ae00e80) failed two locked rows' conditions on the extracted core. Its
-  starve-limited edges left M1 and M2 at 0.015 V of Vds at slow_cold hi, so the noise bench found no
-  valid T/2 state there, and its fall of 28% of the period at fast_hot put the LO edge fraction at 0.36,
-  outside the range of the noise estimate's equations (signoff run of that commit). The first-cut driver
-  is kept, and each pair's duty-error sigma of 2 ps stays open in signoff/pending.
+- **Starve-limited finals too slow for headroom and noise.** The finals with unit-finger starve
+  mirrors left M1 and M2 at 0.015 V of Vds at slow_cold hi, so the noise bench found no valid T/2
+  state there, and their fall of 28% of the period at fast_hot put the LO edge fraction at 0.36,
+  outside the range of the noise estimate's equations (signoff run of commit ae00e80). Three further
+  attempts on those finals were made as candidate runs, which are the project's own benches run by
+  ``signoff sim`` on a copy of the project that differs only in circuits/tansy_lodrv.spice, on the
+  extracted core:
+
+  1. Twice the current a starve finger (one-finger PB reference). The edges took 14% (rise) and 16%
+     (fall) of the period at tt and the pairs crossed at 0.50 of VDD at every code. Pair A moved
+     1.8 ps a code and the duty-error sigma was 1.46 ps (A) and 1.30 ps (B) over 16 samples, but M1
+     kept only 0.028 V at slow_cold hi.
+  2. Starve fingers 1.5 and 2.5 times wider. The edges came down to 10-12% and 7-8% and the headroom
+     rose to 0.069 V and 0.133 V, but pair A's step fell to 0.58 and 0.22 ps a code, and at 2.5 times
+     pair A's code moved pair B by 0.47 ps, as much as pair A itself. A starve PMOS at 10 uA a finger
+     and L 1 um has a Vdsat near 0.45 V, so it leaves saturation before the crossing. Its drain node,
+     held at VDD while the switch is off, also dumps its charge into the gate at the start of each
+     edge. The legs then act only on the last tenth of the edge.
+  3. Each final's pull-down in series with an NMOS gated by the other gate of its pair, so that a
+     gate falls only once its partner has risen. The pairs crossed at 0.72 to 0.84 of VDD and M1 kept
+     0.15 to 0.18 V at slow_cold hi, but the duty-error sigma was 4.2 to 5.6 ps over 16 samples for
+     every gating size, pull-down strength and squarer or pre-driver size tried. At a crossing that
+     high each crossing instant follows the falling gate alone, whose start follows the partner's
+     rise, so the delays of the two chains appear in the duty in whole. At a mid-rail crossing each
+     crossing takes half from each chain, and a common delay cancels. The overlap also raised nf_1m
+     to 17.2 to 17.5 dB at slow_cold and fast_hot and the power at lo to 1.003 mW at tt.
+
+- **Matched chain with the first-cut finals.** The finals of the first cut (large short-channel
+  pull-up starve device, pull-down starve and legs on NB) on the matched squarers and pre-drivers
+  gave fast edges and a duty-error sigma of 0.95 ps and 1.48 ps over 16 samples, but the pairs
+  crossed at 0.27 of VDD (pair A) at tt and M1 kept 0.10 V at slow_cold hi, because the push-pull
+  pre-driver drove the pull-down harder than the small pull-up switch (W 4 um) followed. The pull-up
+  switch is now W 8 um, which crosses at 0.46 (A) and 0.55 (B) of VDD at tt. Over the whole bench set
+  (candidate run) this driver gives a duty-error sigma of 1.49 ps (A) and 1.79 ps (B) over 40 samples,
+  least Vds of M1 and M2 of 0.186 V at slow_cold hi at every code, full edges (10-90% divided by
+  0.8) of 4.3% (rise) and 6.6% (fall) of the period at tt, nf_1m of 14.31 dB at worst, start-up in 473 ns and 0.874 mW at lo. A
+  pull-up switch of W 6 um gave the same sigma and 0.157 V.
+- **Trim step of the fast finals.** With edges this fast the starve legs act on little of each edge,
+  so pair A moves 0.1 to 0.2 ps a code at tt (lowave bench), against the 3.5 sigma of the duty error
+  that its range should cover, and pair B's steps are under 0.01 ps at tt. Tripling the legs (24 and
+  3 fingers a unit) made pair A's range smaller, not larger (-1.3 to +0.3 ps). Legs that add or remove
+  switch width in parallel with the main switches, instead of starve current, gave pair A 1.5 ps a
+  code, but pair B's code then moved pair A by 3.4 ps through the code-dependent gate load on the
+  shared pre-driver, and long enable devices that fixed that turned pair B's legs into charge
+  reservoirs worth 7.5 ps a code. The lo power of that version was 1.000 mW at tt against the 1 mW
+  limit. The trim step stays open in signoff/pending (trim_weights).
 
 Drawn core
 ----------
