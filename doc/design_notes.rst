@@ -197,6 +197,11 @@ by the finals of the first cut (last notes of this section).
   least Vds of M1 and M2 of 0.186 V at slow_cold hi at every code, full edges (10-90% divided by
   0.8) of 4.3% (rise) and 6.6% (fall) of the period at tt, nf_1m of 14.31 dB at worst, start-up in 473 ns and 0.874 mW at lo. A
   pull-up switch of W 6 um gave the same sigma and 0.157 V.
+- **Gain at the hot, low-supply ff crossing.** At ff with res high, 85 C and 1.62 V the fast finals
+  make the pairs cross at about 0.7 of VDD, both switches overlap, and the lo-range gain is 10.35 dB
+  against 10.84 dB with the first-cut driver on the same layout (``make crossings`` and a candidate
+  run). A pull-up switch of W 6 um gives 10.46 dB there. It is not yet run over the whole bench set,
+  so the W 8 um switch stays and the figure stays in signoff/pending.
 - **Trim step of the fast finals.** With edges this fast the starve legs act on little of each edge,
   so pair A moves 0.1 to 0.2 ps a code at tt (lowave bench), against the 3.5 sigma of the duty error
   that its range should cover, and pair B's steps are under 0.01 ps at tt. Tripling the legs (24 and

@@ -154,8 +154,8 @@ covering test or run is in the project today.
      - Pairs cross low, 0.42 of VDD at tt, and D1, D2 dip by 0.25 V at every crossing.
      - serious
      - Headroom is judged by the least Vds of M1 and M2 and not by a share of VDD, at every corner and at
-       the extreme codes. The first-cut driver holds it. The matched driver did not (0.015 V at slow_cold
-       hi), and raising its crossing broke start-up, so it was not kept.
+       the extreme codes. The matched chain with fast finals crossing near mid-rail holds 0.186 V at
+       slow_cold hi at every code. The starve-limited finals of commit ae00e80 held 0.015 V.
      - rows headroom, headroom_codes_low and headroom_codes_high
      - yes
    * - R3-3
@@ -171,12 +171,11 @@ covering test or run is in the project today.
      - Nothing measured how far a pair's crossing scatters over mismatch: 11 to 13 ps of duty-error sigma
        against pair A's span of -5 to +3 ps.
      - serious
-     - The lodrv bench prints each pair's duty error at code 0 from the crossing phases. A driver with
-       push-pull squarers and pre-drivers and unit-finger starve mirrors reached 1.78 and 1.95 ps on the
-       schematic and 2.27 and 2.29 ps on the extracted core, but failed headroom and the noise estimate,
-       so the first cut is kept and the rows stay open.
-     - rows lo_duty_a and lo_duty_b (40 samples); ``make trim-reach``
-     - yes, unmet
+     - The lodrv bench prints each pair's duty error at code 0 from the crossing phases. Push-pull
+       squarers and pre-drivers with the pairs crossing near mid-rail give 1.49 ps (pair A) and 1.79 ps
+       (pair B) over 40 samples on the extracted core.
+     - rows lo_duty_a and lo_duty_b (40 samples); ``make lodrv-duty``
+     - yes
    * - R3-5
      - ss with res low and ff with res high were never run.
      - minor
@@ -204,8 +203,9 @@ covering test or run is in the project today.
        the extracted core draws other samples.
      - serious
      - Pair A's range sized from sigma over 40 samples (3.5 sigma), recorded on the extracted core.
-       Open until the driver is matched.
-     - ``make trim-reach``
+       The driver is matched, but its fast edges leave pair A a range of about -1 to +0.6 ps at tt,
+       short of 3.5 sigma.
+     - ``make trim-reach`` (runs/trim_reach.txt)
      - yes, unmet
    * - R3-9
      - Each pair covering its own offset gives a lattice too coarse to reach +50 dBm from +35 dBm.
@@ -217,9 +217,10 @@ covering test or run is in the project today.
    * - R3-10
      - The trim code moved the crossing level too, and the pull-up was six times the pull-down.
      - serious
-     - Unit starve fingers, each leg 1/14 of its own side's current, pull-up 1.5 times the pull-down by
-       finger counts, in the matched driver that was not kept. Headroom is judged at codes -4 and +3 of
-       both pairs.
+     - Unit starve fingers, each leg 1/14 of its own side's current, made the trim a mode in the driver
+       of commit ae00e80, whose slow edges broke headroom. The finals kept are fast, the code leaves the
+       crossing level in place (lowave bench), and the step is small. Headroom is judged at codes -4 and
+       +3 of both pairs.
      - rows headroom_codes_low and headroom_codes_high; ``make lowave``
      - partly
    * - R3-11

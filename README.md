@@ -144,32 +144,32 @@ the estimated wire loads of the nets outside the core (LO gate lines, IF nets, I
 | Block | File | Main devices |
 |---|---|---|
 | Transconductor | tansy_gm.spice | M1, M2 W 80 um, L 0.25 um (gm/Id 21 at hi, 23 at lo), Rs 360 ohm of res_high_po (gm Rs near 0.75 at hi) |
-| Switching quad | tansy_quad.spice | four switches W 4 um, L 0.25 um, about 5 fF of gate each |
-| Tail and bias | tansy_tail.spice | 10 uA units of W 8 um, L 1 um, 6 always on and 14 switched by RANGE, replica of one half (ten copies of Rs) for VB, IBLO sink |
+| Switching quad | tansy_quad.spice | four switches W 4 um (two fingers of 2 um), L 0.25 um, about 5 fF of gate each |
+| Tail and bias | tansy_tail.spice | 10 uA units of W 8 um (two fingers of 4 um), L 1 um, 6 always on and 14 switched by RANGE, replica of one half (five bars of twice Rs) for VB, IBLO sink |
 | Core | tansy_core.spice | gm, quad and tail, the two 24 kohm RF bias resistors to VB |
 | Load | tansy_load.spice | res_high_po of 6.8 kohm at hi and 22 kohm at lo per side, PMOS bypass of the lo segment, 1.7 pF MIM per side switched in at hi |
-| LO driver | tansy_lodrv.spice | per side a 0.5 pF MIM, a squarer, a pre-driver and two starved finals with the trim legs, all biased from IBLO |
+| LO driver | tansy_lodrv.spice | per side a 2 pF MIM, a push-pull squarer and pre-driver, and two starved finals with the trim legs, all biased from IBLO |
 
 ### LO driver
 
-The squarer is a PMOS gain stage on a 20 uA NMOS sink, self-biased by a 100 kohm feedback resistor,
-because at slow_cold Vtn + |Vtp| exceeds the 1.62 V supply and a plain inverter would barely conduct.
-The pre-driver is a scaled copy of the squarer with a stronger sink, so its trip point tracks the
-squarer's bias over process and lies above it, and with no LO the four gates rest at VDD. Each final
-is starved on both sides, and its trim legs have their enable switches between the rail and the leg,
-so the step follows the leg current. The edges take 8.2% (rise) and 4.5% (fall) of the period at tt,
-and the pairs cross at 0.42 of VDD at tt and 0.71 at slow_cold.
+Each side has a 2 pF coupling MIM and a push-pull squarer whose NMOS gate takes the LO through a MIM
+of its own and rests on a bias line through 20 kohm, so the stage idles near 60 uA and slews hard both
+ways. A 50 kohm feedback resistor self-biases it at its trip point, because at slow_cold Vtn + |Vtp|
+exceeds the 1.62 V supply and a plain inverter would barely conduct. The pre-driver is push-pull in the
+same way, with its PMOS two thirds of the squarer's against an 80 uA sink, so with no LO it rests low
+and the four gates rest at VDD. Each final has a large short-channel pull-up starve device, a pull-up
+switch of W 8 um and a pull-down starved from NB, and its trim legs have their enable switches between
+the rail and the leg.
 
-The chain is not matched. Its duty error at code 0 has a sigma of 11 ps (pair A) and 13 ps (pair B)
-over 8 samples of the lowave bench at tt (22.4 ps for each pair over 40 samples of the lodrv bench on
-the extracted core), because each edge of the squarer and the pre-driver is a ramp of a sink current
-whose mismatch scales the delay. A driver designed for matching, with push-pull squarers and
-pre-drivers and unit-finger starve mirrors at L 1 um, reached 1.78 and 1.95 ps on the schematic and
-2.27 and 2.29 ps over 40 samples on the extracted core, and its trim was a mode (a code moved the
-crossing time and not its level). It was not kept, because its starve-limited edges (17% and 25% of
-the period) left M1 and M2 at 15 mV of Vds at slow_cold hi and were too slow for the noise estimate at
-fast_hot. It stands in the history at commit ae00e80, and its design failures are in
-doc/design_notes.rst.
+The first cut sat every squarer and pre-driver edge on a constant-current sink, and the sinks'
+mismatch gave a duty-error sigma of 22.4 ps over 40 samples. With push-pull stages the sigma is 1.49 ps
+(pair A) and 1.79 ps (pair B) over 40 samples at tt on the extracted core, and the two gates of a pair
+cross near mid-rail, where a delay common to the two chains cancels in the duty. The full edges take
+4.3% (rise) and 6.6% (fall) of the period at tt, and the pairs cross at 0.46 (A) and 0.55 (B) of VDD at
+tt. Edges this fast hold M1 and M2 at 0.186 V of Vds at slow_cold hi, but the starve legs then act on
+little of each edge, so the trim step is small (see Open items). The finals of the matched driver of
+commit ae00e80, with unit-finger starve mirrors, gave a clean trim but edges of 17% to 28% of the
+period, which left M1 at 15 mV at slow_cold hi. The attempts in between are in doc/design_notes.rst.
 
 ### Where the design departs from the plan
 
@@ -187,10 +187,13 @@ doc/design_notes.rst.
 - **RF bias resistors** sit in tansy_core, next to the pair and the replica that sets VB.
 - **S1 and S2 are ports of tansy_gm,** so that they keep their names in the extracted core, where the
   conv bench reads the Vds of M1 and M2.
-- **Edges and crossing.** The edges come out with the rise slower than the fall (8.2% and 4.5% of the
-  period at tt), the reverse of the plan's 5-6% and 8-10%, because the pre-driver's slope rather than
-  the finals' starve currents sets them. The least Vds of M1 and M2 holds at every corner.
-- **Rs drawn as whole bars,** not as interleaved segments (see Layout).
+- **Edges and crossing.** The edges are faster than the plan's 5-6% and 8-10% of the period, and the
+  push-pull pre-driver rather than the finals' starve currents sets them. The least Vds of M1 and M2
+  holds at every corner, but the slope trim is weak.
+- **Rs as parallel bars.** Rs1 and Rs2 are each two bars of twice Rs in parallel, and the replica's
+  ten copies of Rs are five of the same bars in series, because a series split would add the kit's
+  head resistance of about 115 ohm a segment.
+- **Squarer and pre-driver push-pull** instead of starved on one side, for matching (see LO driver).
 
 ### Noise estimate
 
@@ -217,15 +220,16 @@ and explicit wires, into build/layout. `make core` builds it and signs it off.
 
 - M1 and M2 are ten two-finger units of W 10 um in the order D A B B A A B B A D, common centroid, with
   shorted dummies at the ends.
-- Each switch pair is one diffusion of four 2 um fingers in ABBA order with a dummy at each end. Every
-  LO riser has a grounded metal 4 riser beside it at 1.2 um, and a grounded metal 3 track separates the
-  RF gate tracks from the LO tracks, so the P and N lines of each pair see the same neighbours.
+- Each switch is two fingers of 2 um, and the N switch of each pair is the P switch placed as its
+  mirror image about the pair's axis, with a dummy finger at each end of the pair. The four LO lines
+  are drawn alike. Every LO riser has a grounded metal 4 riser 1.2 um outside it and a second one a
+  6.2 um gap further out, and a grounded metal 3 track separates the RF gate tracks from the LO tracks.
+  In the extraction the P and N lines of each pair differ by 5 aF at most against any net.
 - The tail legs, the reference diode and the LO-driver sink are one diffusion of 25 two-finger units
   with the reference in the middle.
-- Rs1 and Rs2 are whole bars side by side in the middle of a row of the replica's ten copies, so each
-  has identical neighbours. A split into series segments would add about 115 ohm of head resistance
-  a segment in the kit's model, and no two kit widths make up 2.85 um within 1% for a parallel split.
-- The core is 82.95 um by 51.28 um (4253 um2).
+- One row of eleven identical res_high_po bars (W 2.85 um, L 5.06 um): a dummy, two replica bars, Rs1a,
+  Rs2a, Rs2b, Rs1b, three replica bars and a dummy, so Rs1 and Rs2 are interleaved in common centroid.
+- The core is 82.95 um by 54.28 um (4502 um2).
 
 ### Verification
 
@@ -248,7 +252,7 @@ fast_hot (ff, 1.98 V, 85 C, res and cap low). benches/crossings.toml holds four 
 
 The project's own rows in signoff/tansy_mixer.toml hold the least Vds of M1 and M2 at 0.1 V or more
 at every corner and both ranges, at code 0 and with both pairs at -4 and at +3, and each pair's
-duty-error sigma over 40 samples at 2 ps or less (open, see signoff/pending). The 20 mismatch samples
+duty-error sigma over 40 samples at 2 ps or less. The 20 mismatch samples
 of the least Vds are kept out of CI for their time and recorded by `make corners`.
 
 The measurement scripts are tested on synthetic waveforms with known answers (two-tones through a known
@@ -267,11 +271,10 @@ Everything that is not met or not built yet stands in signoff/pending with its r
 
 - The model, the trim search, the datasheet and their rows (IIP3 on the model, IIP2 after trim, model
   agreement), and the model fault. These are the third stage.
-- Each pair's duty-error sigma at code 0 is far over 2 ps with the first-cut LO driver, so pair A's
-  range does not cover its offset. The matched driver that reached 2.27 ps on the extracted core broke
-  headroom at slow_cold and the noise estimate at fast_hot.
-- The trim weights, the LO edge shares against the plan's, Rs drawn as whole bars, and the residual
-  IM2 of the drawn quad at slow_cold.
+- The trim step. With the fast edges pair A moves only 0.1 to 0.6 ps a code, far short of the 3.5
+  sigma of the duty error that its range should cover, and pair B moves under 0.01 ps a code at tt. A
+  final that is starve-limited for the trim and still fast enough for headroom is the open design item
+  (trim_weights, lo_edge_shape).
 
 Design failures met on the way are kept in doc/design_notes.rst, and the review of the plan in
 doc/design_review.rst.
