@@ -211,6 +211,11 @@ by the finals of the first cut (last notes of this section).
   shared pre-driver, and long enable devices that fixed that turned pair B's legs into charge
   reservoirs worth 7.5 ps a code. The lo power of that version was 1.000 mW at tt against the 1 mW
   limit. The trim step stays open in signoff/pending (trim_weights).
+- **LOAN short of a full swing at code -4.** At code -4 of pair A the LOAN final keeps only its main
+  pull-down device, and in 3 of 40 samples at tt LOAN stops at 0.182 V, just above the 10% of VDD that
+  the lodrv bench asks, so ``make trim-reach`` stops without a record (build/trim_reach.log). The
+  switch stays off there, but the pull-down at the extreme code must keep a margin. This is part of the
+  open trim design.
 
 Drawn core
 ----------
@@ -232,12 +237,12 @@ Drawn core
   VB charges the two 10 pF input capacitors through the 24 kohm bias resistors from the replica's
   10 uA (3 uA at lo), so at lo the pair was still off. The bench now reads the current from 18 to 20 us.
   The product has the same start-up time behind AC coupling of that size.
-- **Rs kept as whole bars.** In the kit's model each series segment of res_high_po adds a head of about
-  115 ohm at w 2.85 um, so two series halves of Rs would simulate about 497 ohm instead of 354 ohm on the
-  extracted netlist while LVS, which sums the lengths, still passed. A parallel split needs two kit
-  widths that add up to 2.85 um within 1%, and two 1.41 um bars are 1.05% short. Rs1 and Rs2 are
-  therefore whole bars side by side in the middle of the row, with five replica bars of the same size on
-  each side as identical neighbours.
+- **Rs as series segments.** In the kit's model each series segment of res_high_po adds a head of about
+  115 ohm at w 2.85 um, so two series halves of Rs would simulate about 497 ohm instead of 354 ohm on
+  the extracted netlist while LVS, which sums the lengths, still passed. Rs1 and Rs2 are now each two
+  bars of twice Rs (w 2.85 um, l 5.06 um) in parallel, interleaved a1 b1 b2 a2, and the replica's ten
+  copies of Rs are five of the same bars in series. Two bars in parallel come within 0.04% of the old
+  bar at tt (scratch deck against the kit's model), and the conv gain at tt hi moved by -0.02 dB.
 - **Even-order leak from the LO risers.** The quad's two inner LO risers (LOAN and LOBP, opposite phases)
   faced each other 2.4 um apart on metal 4 with 0.336 fF between them, against 0.014 fF for their mirror
   image (LOAP to LOBN), while the outer risers faced the IF risers. The Miller load made LOAN rise 2.1 ps
@@ -257,3 +262,22 @@ Drawn core
   against the schematic comes from the remaining P/N differences of the quad's wiring (LO to VSS
   0.056 fF in pair A and 0.104 fF in pair B, D to LO 0.035 fF), which a quad drawn as a true P/N mirror
   would remove.
+- **Opposite LO phases coupled past the shields.** In the first mirrored quad, LOAN and LOBP faced each
+  other 3.6 um apart with two grounded metal 4 risers between them and still shared 52 aF, about half
+  of it through the metal 3 LO tracks, which the metal 4 shields do not screen. A 6.2 um gap between
+  the two shields on the core's axis, repeated outside each pair, puts the facing risers 8 um apart,
+  beyond Magic's coupling halo, and the coupling is now zero (scratch extractions).
+- **Generator contacts alternate.** The kit's nfet generator puts alternate gate contacts top and bottom
+  on a multi-finger device, so a two-finger switch pair cannot be drawn as a mirror directly. The N
+  switch is the P switch placed flipped about the pair's axis.
+- **RF gate contacts under one half of pair A.** With the pairs mirrored, LOAN had 8 aF to each RF net
+  against none for LOAP, because its tracks lay over the transconductor's RF contact stubs. A metal 3
+  shield changed nothing and a grounded metal 4 plate added 0.34 fF to every LO line. The quad now sits
+  3 um higher, which leaves 3 aF or less.
+- **IIP2 of the mirrored quad.** Drawn as a true P/N mirror, the quad's LO nets differ by 5 aF at most
+  against any net, and with no mismatch and the first-cut LO driver IIP2 rose from 72.6 to 84.5 dBm at
+  slow_cold (91.8 dBm on the schematic; twotone bench). An extracted core with every coupling capacitor
+  averaged with its mirror image gives the same IM2 (scratch run), so what is left is not a P/N
+  asymmetry of the wiring. One 4 um finger per switch instead of two 2 um fingers lowered IIP2 to 83.1
+  dBm, because the kit's model is binned by finger width. The schematic now gives each switch and tail
+  unit the finger count it is drawn with.

@@ -203,9 +203,10 @@ covering test or run is in the project today.
        the extracted core draws other samples.
      - serious
      - Pair A's range sized from sigma over 40 samples (3.5 sigma), recorded on the extracted core.
-       The driver is matched, but its fast edges leave pair A a range of about -1 to +0.6 ps at tt,
-       short of 3.5 sigma.
-     - ``make trim-reach`` (runs/trim_reach.txt)
+       The driver is matched, but its fast edges leave pair A a range of about -0.6 to +0.3 ps at tt,
+       short of 3.5 sigma, and at code -4 three of 40 samples leave LOAN at 10% of VDD, so ``make
+       trim-reach`` stops without a record.
+     - ``make trim-reach``
      - yes, unmet
    * - R3-9
      - Each pair covering its own offset gives a lattice too coarse to reach +50 dBm from +35 dBm.

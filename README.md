@@ -40,29 +40,29 @@ RANGE -----+ 60/200 uA   |
 ## Results
 
 The tables below are from `signoff run` of both configurations in `.ci/run` on a clean clone of commit
-ea3a56d. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
-only the model and trim rows and the LO duty rows open (signoff/pending). tansy_core is simulated from
-its extracted layout (Magic, capacitance only) in every row, and tansy_load and tansy_lodrv from their
-schematics with estimated wire loads. signoff labels the whole-IP rows "met on the schematic", and its
-last line names tansy_load and tansy_lodrv as the cells simulated from schematics. The noise figures
-are estimates from .noise.
+290c079. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
+only the model and trim rows open (signoff/pending). tansy_core is simulated from its extracted layout
+(Magic, capacitance only) in every row, and tansy_load and tansy_lodrv from their schematics with
+estimated wire loads. signoff labels the whole-IP rows "met on the schematic", and its last line names
+tansy_load and tansy_lodrv as the cells simulated from schematics. The noise figures are estimates
+from .noise.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.66 dB | tt | | met |
-| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.59 dB | fast_hot | 11.59 to 13.56 | met |
-| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.35 dB | fast_hot | 14.35 to 17.50 | met |
-| Supply power, hi, tt (power_hi) | at most 1.5 mW | 0.881 mW | tt | | met |
-| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.633 mW | tt | | met |
-| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.71 dB | fast_hot | 12.99 to 14.71 | met |
-| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 24.82 dB | slow_cold | 24.47 to 24.82 | met |
-| LO start-up (lo_startup) | at most 1000 ns | 151 ns | slow_cold | 95 to 151 | met |
-| Squarer loop phase margin (lo_stability) | at least 60 deg | 91.5 deg | slow_cold | 91.5 to 94.0 | met |
-| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.169 V | slow_cold hi | 0.169 to 0.728 | met |
-| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.168 V | slow_cold hi | 0.168 to 0.730 | met |
-| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.169 V | slow_cold hi | 0.169 to 0.729 | met |
-| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 22.4 ps | tt | | open |
-| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 22.4 ps | tt | | open |
+| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.62 dB | tt | | met |
+| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.58 dB | fast_hot | 11.58 to 13.43 | met |
+| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.22 dB | fast_hot | 14.22 to 17.28 | met |
+| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.122 mW | tt | | met |
+| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.874 mW | tt | | met |
+| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.31 dB | fast_hot | 12.08 to 14.31 | met |
+| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 22.09 dB | fast_hot | 20.76 to 22.09 | met |
+| LO start-up (lo_startup) | at most 1000 ns | 473 ns | slow_cold | 220 to 473 | met |
+| Squarer loop phase margin (lo_stability) | at least 60 deg | 65.2 deg | fast_hot | 65.2 to 68.3 | met |
+| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.186 V | slow_cold hi | 0.186 to 0.802 | met |
+| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.186 V | slow_cold hi | 0.186 to 0.801 | met |
+| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.186 V | slow_cold hi | 0.186 to 0.801 | met |
+| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.49 ps | tt | | met |
+| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.79 ps | tt | | met |
 | IIP3, IIP2 after trim, model agreement | | | | | open, model not built |
 
 The drawn core alone (signoff/tansy_core.toml): zero DRC errors in the kit's KLayout deck and in
@@ -71,22 +71,24 @@ Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 
 
 ### Recorded runs
 
-These were rewritten on the circuits of commit ea3a56d by the make targets named, with tansy_core
+These were rewritten on the circuits of commit 290c079 by the make targets named, with tansy_core
 extracted.
 
 | Run | Result |
 |---|---|
-| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -2.78 dBm at tt, -4.37 dBm at slow_cold, -2.30 dBm at fast_hot and -5.12 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 95.2 dBm at tt, 72.6 dBm at slow_cold, 75.1 dBm at fast_hot and 64.6 dBm at that crossing |
-| `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 40.4, 47.0 and 74.0 dBm. A step of pair A moves the IM2 by 1.1 to 1.4 uV at the IF, and a step of pair B by 0.07 to 0.22 of that within 1 to 8 degrees of the same phase, so both pairs act on the same IM2. The linear prediction at the best code pair is 41.0, 47.8 and 89.6 dBm, and the first two samples need more than pair A's range (best codes at -4, -4 and +3, +3), as the first-cut driver's duty sigma makes likely |
-The other files in runs/ are older and were not rerun on these circuits, because the whole set takes
-longer than this stage allowed. runs/crossings.txt and runs/noise.txt were made during this stage on
-the drawn core before its LO risers were shielded, and the start-up and loop lines of crossings.txt
-with the matched LO driver. runs/lowave*, runs/corners_*, runs/mismatch_* and runs/variants.txt, and
-doc/lowave_tt.png, come from the circuits of commit 34944a5 (Rs 500 ohm, core not drawn). Their
-figures are not quoted here, and signoff/pending lists the reruns.
+| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -3.11 dBm at tt, -4.82 dBm at slow_cold, -2.34 dBm at fast_hot and -4.73 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 86.1, 85.3, 88.2 and 79.8 dBm there |
+| `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 42.6, 42.5 and 56.6 dBm. A step of pair A moves the IM2 by only 0.15 to 2.2 uV at the IF, and a step of pair B by 0.86 to 3.7 times that, within 4 to 16 degrees of the same phase, so the two pairs still act on the same IM2 but pair B's weight is not the intended eighth. The linear prediction at the best code pair is 42.9, 44.4 and 60.7 dBm, all at the edge of the code range |
+| `make crossings` (runs/crossings.txt) | at the four crossings, both ranges, codes 0, -4 and +3: gain 10.35 dB at worst (lo, ff with res high, 85 C, 1.62 V; open, see crossing_gain in signoff/pending), least Vds 0.206 V, start-up 279 to 400 ns, phase margin 66.3 to 68.2 deg. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain 11.57 dB at worst, least Vds 0.179 V |
+| `make noise` (runs/noise.txt) | nf_1m 12.08 to 14.31 dB, nf_10k 20.76 to 22.09 dB, full edges 4.3 to 4.7% (rise) and 5.9 to 8.2% (fall) of the period, T/2 frozen with the quad carrying over 99.9% of the tail and M1 at 0.247 V or more |
+| `make corners` (runs/corners_*, runs/mismatch_*) | 20 samples at tt: least Vds 0.344 to 0.418 V (hi) and 0.541 to 0.605 V (lo); 20 samples at slow_cold hi: 0.143 to 0.223 V. The power_lo lines printed in the hi files judge the hi run, because `--at range=1` overrides the row's own range |
+| `make lowave` (runs/lowave*, doc/lowave_tt.png) | edges of 3.4 to 3.7% (rise) and 4.7 to 6.6% (fall) of the period (10-90%), pairs crossing at 0.41 to 0.80 of VDD; pair A spans -0.62 to +0.31 ps at tt, -0.96 to +0.63 ps at slow_cold and -0.80 to +0.17 ps at fast_hot, pair B under 0.15 ps over its whole range |
+| `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.49 ps (A) and 1.79 ps (B) over 40 samples at tt, crossing level 0.35 to 0.80 of VDD over the samples |
+| `make variants` (runs/variants.txt) | IREF 500 ns late: settled 241 to 470 ns after it; LO 500 ns late: 19 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
+| `make trim-reach` | stopped without a record: at code -4 of pair A, 3 of the 40 samples at tt (samples 2, 21 and 37) leave LOAN at 0.182 V at its lowest, against the 0.18 V (10% of VDD) that the lodrv bench asks of a full swing, so the bench refuses them and the script refuses an incomplete set (build/trim_reach.log). With pair A at code -4 LOAN's final has only its main pull-down device left |
+`.ci/run` took 1814 s (30 min) on 8 cores for commit 290c079, tests and both sign-off runs included,
+while the recorded runs above ran on the same machine at the same time.
 
-`.ci/run` took 957 s (16 min) on 8 cores for commit ea3a56d, tests and both sign-off runs included,
-while other simulations ran at low priority on the same machine.
+![Shift of each pair's crossing against its code at tt](doc/lowave_tt.png)
 
 ## Pins
 
@@ -271,10 +273,13 @@ Everything that is not met or not built yet stands in signoff/pending with its r
 
 - The model, the trim search, the datasheet and their rows (IIP3 on the model, IIP2 after trim, model
   agreement), and the model fault. These are the third stage.
-- The trim step. With the fast edges pair A moves only 0.1 to 0.6 ps a code, far short of the 3.5
-  sigma of the duty error that its range should cover, and pair B moves under 0.01 ps a code at tt. A
-  final that is starve-limited for the trim and still fast enough for headroom is the open design item
+- The trim step. With the fast edges pair A spans only about -0.6 to +0.3 ps at tt, far short of the
+  3.5 sigma of the duty error that its range should cover, pair B's IM2 step is as large as pair A's
+  or larger, and at code -4 of pair A LOAN stops at 10% of VDD in 3 of 40 samples. A final that is
+  starve-limited for the trim and still fast enough for headroom is the open design item
   (trim_weights, lo_edge_shape).
+- The lo-range gain at the hot ff crossing with res high and 1.62 V is 10.35 dB against the 10.4 dB
+  asked at every crossing (crossing_gain).
 
 Design failures met on the way are kept in doc/design_notes.rst, and the review of the plan in
 doc/design_review.rst.
