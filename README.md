@@ -86,7 +86,8 @@ extracted.
 | `make variants` (runs/variants.txt) | IREF 500 ns late: settled 241 to 470 ns after it; LO 500 ns late: 19 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
 | `make trim-reach` | stopped without a record: at code -4 of pair A, 3 of the 40 samples at tt (samples 2, 21 and 37) leave LOAN at 0.182 V at its lowest, against the 0.18 V (10% of VDD) that the lodrv bench asks of a full swing, so the bench refuses them and the script refuses an incomplete set (build/trim_reach.log). With pair A at code -4 LOAN's final has only its main pull-down device left |
 `.ci/run` took 1814 s (30 min) on 8 cores for commit 290c079, tests and both sign-off runs included,
-while the recorded runs above ran on the same machine at the same time.
+while the recorded runs above ran on the same machine at the same time. On an otherwise idle machine
+it took 992 s (17 min) for commit 1503694, which changed only documents, records and pending reasons.
 
 ![Shift of each pair's crossing against its code at tt](doc/lowave_tt.png)
 
