@@ -40,9 +40,9 @@ XR1 OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, keeps R1 C1 near
 * resting on NP. The PMOS is two thirds of the squarer's and carries 40 uA at
 * the squarer's bias against an 80 uA sink, so with no LO the output rests low
 * and the gates at VDD. Its trip point follows the squarer's bias over process.
-.subckt tansy_lodrv_predrv IN OUT NB VDD VSS
+.subckt tansy_lodrv_predrv IN OUT NP VDD VSS
 XC1 GN IN sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF
-XR1 GN NB VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
+XR1 GN NP VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
 XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMS OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA
 .ends
@@ -64,8 +64,8 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 .subckt tansy_lodrv_final IN OUT PB NB U4 U2 U1 U0 D4 D2 D1 D0 VDD VSS wu=36 wd=9 nu=1 nd=1 llu=0.5 lld=0.5 wsu=0.42 wsd=0.42
 
 * main stack
-XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ far above the pull-down, so the falls carry most of the trim
-XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad={4*0.29} as={2*4*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)} $ rises as fast as the fall, so the pairs cross near mid-rail
+XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ several times the pull-down
+XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad={4*0.29} as={2*4*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)} $ W 8, so the pairs cross near mid-rail at tt; W 4 crossed at 0.27 of VDD
 XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad={1*0.29} as={2*1*0.29} pd={2*(1+0.29)} ps={4*(1+0.29)}
 XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve
 

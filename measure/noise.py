@@ -383,7 +383,8 @@ def operating_point(folder, name):
     return {key: float(np.real(plot[key][0])) for key in ("quad", "d1", "d2", "vds_m1", "vds_m2")}
 
 
-def estimate(folder, settings, vdd, temperature):
+def estimate(folder, settings, temperature):
+    vdd = settings["vdd"]
     core, load = bench_devices(Path(settings["netlist"]).read_text())
     pairs = pair_nets(core)
     groups_of = element_groups(core, load)
@@ -435,7 +436,7 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         return bench.fail("noise", f"the sign-off environment is incomplete: {error}")
     try:
-        figures, details = estimate(folder, settings, settings["vdd"], temperature)
+        figures, details = estimate(folder, settings, temperature)
     except (NoiseError, bench.SimulationError, rawfile.RawError, KeyError, OSError) as error:
         return bench.fail("noise", error)
     print("noise: estimate from .noise at the frozen LO states t1 and T/2, combined by equations 11 to 13 of "
