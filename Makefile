@@ -68,10 +68,13 @@ lodrv-duty: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/lodrv $(CONFIG) lodrv --corner tt --samples 40 | tee runs/lodrv_duty.txt
 
+# The same 40 samples on the schematic core and on the extracted core
 trim-reach: venv layout
 	mkdir -p runs
+	-$(SIGNOFF) sim --out build/trim_reach_sch $(CONFIG) lodrv --schematic --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach_sch.log
 	-$(SIGNOFF) sim --out build/trim_reach $(CONFIG) lodrv --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach.log
-	$(PYTHON) -m measure.trim_reach build/trim_reach/spec/lodrv | tee runs/trim_reach.txt
+	{ echo "== schematic core (build/trim_reach_sch)"; $(PYTHON) -m measure.trim_reach build/trim_reach_sch/spec/lodrv; \
+	  echo "== extracted core (build/trim_reach)"; $(PYTHON) -m measure.trim_reach build/trim_reach/spec/lodrv; } | tee runs/trim_reach.txt
 
 # LINEARITY AND IM2 ON TRANSISTORS
 twotone: venv layout

@@ -57,6 +57,9 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 * Ux are active-low enables of the pull-up legs and Dx active-high enables of
 * the pull-down legs. Leg 0 is a unit leg that builds the base of Iu - 4d or
 * Id - 3d. A unit leg is nu (pull-up) or nd (pull-down) fingers of 0.42 um.
+* In pair A (nu = nd = 8, L 0.5; DC, 0.9 V drain) a pull-down unit sinks 43 uA, a
+* sixth of that side's 240 uA at code 0 at tt, while a pull-up unit sources 8 uA, 1%
+* of the 820 uA pull-up: the code acts through the fall, not as a mode of both.
 * The enable switch sits between the rail and the leg, so every leg drain stays
 * on VU or VD whatever the code. A switch on the starve-node side would hang
 * the leg's drain and channel charge on VU or VD with the code, and that charge,
@@ -64,10 +67,10 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 .subckt tansy_lodrv_final IN OUT PB NB U4 U2 U1 U0 D4 D2 D1 D0 VDD VSS wu=36 wd=9 nu=1 nd=1 llu=0.5 lld=0.5 wsu=0.42 wsd=0.42
 
 * main stack
-XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ several times the pull-down
-XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad={4*0.29} as={2*4*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)} $ W 8, so the pairs cross near mid-rail at tt; W 4 crossed at 0.27 of VDD
+XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ 790 uA at tt, 3.4 times pair A's pull-down at code 0
+XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad={3*0.29} as={2*3*0.29} pd={2*(3+0.29)} ps={4*(3+0.29)} $ W 6: pairs cross at 0.36 of VDD at tt; W 8 crossed high at ff, 85 C, 1.62 V (10.35 dB in lo), W 4 at 0.27 of VDD
 XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad={1*0.29} as={2*1*0.29} pd={2*(1+0.29)} ps={4*(1+0.29)}
-XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve
+XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.5 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve, L 0.5 for matching; at L 0.15 code -4 left LOAN at 0.18-0.54 V in 3 of 40 samples
 
 * pull-up legs
 XMU4 VU PB U4S VDD sky130_fd_pr__pfet_01v8 w={4*nu*0.42} l={llu} nf={4*nu} ad={floor((4*nu+1)/2)*0.1218} as={(floor(4*nu/2)+1)*0.1218} pd={floor((4*nu+1)/2)*1.42} ps={(floor(4*nu/2)+1)*1.42}
@@ -113,8 +116,8 @@ XIB0 TRIMB0 B0N VDD VSS tansy_lodrv_inv
 * finals
 * The chain inverts three times, so the gates in LOP phase hang on the LON
 * side. LOAP and LOBN take the skew +c, LOAN and LOBP the skew -c.
-XFAP PDN LOAP IBLO NB TRIMA2 A1N A0N VDD TRIMA2 A1N A0N VDD VDD VSS tansy_lodrv_final nu=8 nd=8 wsu=0.84 wsd=1.68 wu=34.6 wd=3.2 $ mains narrowed by the leg current at code 0
-XFAN PDP LOAN IBLO NB A2N TRIMA1 TRIMA0 VSS A2N TRIMA1 TRIMA0 VSS VDD VSS tansy_lodrv_final nu=8 nd=8 wsu=0.84 wsd=1.68 wu=34.6 wd=3.2
-XFBN PDP LOBN IBLO NB TRIMB2 B1N B0N VDD TRIMB2 B1N B0N VDD VDD VSS tansy_lodrv_final llu=0.75 lld=0.75 wd=9.3 $ length sets the fine step near an eighth of pair A
-XFBP PDN LOBP IBLO NB B2N TRIMB1 TRIMB0 VSS B2N TRIMB1 TRIMB0 VSS VDD VSS tansy_lodrv_final llu=0.75 lld=0.75 wd=9.3
+XFAP PDN LOAP IBLO NB TRIMA2 A1N A0N VDD TRIMA2 A1N A0N VDD VDD VSS tansy_lodrv_final nu=8 nd=8 wsu=0.84 wsd=1.68 wu=34.6 wd=5.6 $ mains narrowed by the leg current at code 0; wd 5.6/0.5 sinks 70 uA at tt
+XFAN PDP LOAN IBLO NB A2N TRIMA1 TRIMA0 VSS A2N TRIMA1 TRIMA0 VSS VDD VSS tansy_lodrv_final nu=8 nd=8 wsu=0.84 wsd=1.68 wu=34.6 wd=5.6
+XFBN PDP LOBN IBLO NB TRIMB2 B1N B0N VDD TRIMB2 B1N B0N VDD VDD VSS tansy_lodrv_final llu=0.75 lld=0.75 wd=18.6 $ legs' length sets the fine step; wd 18.6/0.5 sinks 265 uA at tt
+XFBP PDN LOBP IBLO NB B2N TRIMB1 TRIMB0 VSS B2N TRIMB1 TRIMB0 VSS VDD VSS tansy_lodrv_final llu=0.75 lld=0.75 wd=18.6
 .ends

@@ -192,16 +192,18 @@ by the finals of the first cut (last notes of this section).
   gave fast edges and a duty-error sigma of 0.95 ps and 1.48 ps over 16 samples, but the pairs
   crossed at 0.27 of VDD (pair A) at tt and M1 kept 0.10 V at slow_cold hi, because the push-pull
   pre-driver drove the pull-down harder than the small pull-up switch (W 4 um) followed. The pull-up
-  switch is now W 8 um, which crosses at 0.46 (A) and 0.55 (B) of VDD at tt. Over the whole bench set
-  (candidate run) this driver gives a duty-error sigma of 1.49 ps (A) and 1.79 ps (B) over 40 samples,
+  switch was made W 8 um, which crosses at 0.46 (A) and 0.55 (B) of VDD at tt. Over the whole bench set
+  (candidate run) that driver gave a duty-error sigma of 1.49 ps (A) and 1.79 ps (B) over 40 samples,
   least Vds of M1 and M2 of 0.186 V at slow_cold hi at every code, full edges (10-90% divided by
-  0.8) of 4.3% (rise) and 6.6% (fall) of the period at tt, nf_1m of 14.31 dB at worst, start-up in 473 ns and 0.874 mW at lo. A
-  pull-up switch of W 6 um gave the same sigma and 0.157 V.
+  0.8) of 4.3% (rise) and 6.6% (fall) of the period at tt, nf_1m of 14.31 dB at worst, start-up in
+  473 ns and 0.874 mW at lo. A pull-up switch of W 6 um gave the same sigma and 0.157 V; it is the
+  shipped size (next item).
 - **Gain at the hot, low-supply ff crossing.** At ff with res high, 85 C and 1.62 V the fast finals
-  make the pairs cross at about 0.7 of VDD, both switches overlap, and the lo-range gain is 10.35 dB
-  against 10.84 dB with the first-cut driver on the same layout (``make crossings`` and a candidate
-  run). A pull-up switch of W 6 um gives 10.46 dB there. It is not yet run over the whole bench set,
-  so the W 8 um switch stays and the figure stays in signoff/pending.
+  made the pairs cross at about 0.7 of VDD, both switches overlapped, and the lo-range gain was
+  10.35 dB against 10.84 dB with the first-cut driver on the same layout (``make crossings`` on the
+  W 8 um pull-up switch). The pull-up switch is now W 6 um, which lowers the crossing: 10.45 dB there
+  in lo and 10.88 dB in hi (``make crossings``, runs/crossings.txt), with the least Vds of M1 and M2 at
+  0.154 V at slow_cold hi (the signoff headroom rows).
 - **Trim step of the fast finals.** With edges this fast the starve legs act on little of each edge,
   so pair A moves 0.1 to 0.2 ps a code at tt (lowave bench), against the 3.5 sigma of the duty error
   that its range should cover, and pair B's steps are under 0.01 ps at tt. Tripling the legs (24 and
@@ -212,10 +214,15 @@ by the finals of the first cut (last notes of this section).
   reservoirs worth 7.5 ps a code. The lo power of that version was 1.000 mW at tt against the 1 mW
   limit. The trim step stays open in signoff/pending (trim_weights).
 - **LOAN short of a full swing at code -4.** At code -4 of pair A the LOAN final keeps only its main
-  pull-down device, and in 3 of 40 samples at tt LOAN stops at 0.182 V, just above the 10% of VDD that
-  the lodrv bench asks, so ``make trim-reach`` stops without a record (build/trim_reach.log). The
-  switch stays off there, but the pull-down at the extreme code must keep a margin. This is part of the
-  open trim design.
+  pull-down device, a 3.2/0.15 um NMOS on NB. In 3 of 40 samples at tt LOAN stopped at 0.182 V, 0.193 V
+  and 0.54 V, so the lodrv bench refused them and ``make trim-reach`` stopped without a record. Its node
+  VD never came back below 0.17 V in the worst sample, so that sample's draw left the 0.48 um2 device
+  too weak to finish the fall in half a period. The main pull-down of every final is now at L 0.5 um
+  like the legs, sized for the same current at tt (5.6 um for pair A, 70 uA; 18.6 um for pair B,
+  265 uA; DC check of the mirror at tt). A 5.4/0.5 um main took the three samples to ground (scratch
+  copies of their runs, W 8 um pull-up switch), and with the shipped sizes all 40 samples swing at
+  codes -4, 0 and +3 (``make trim-reach``), where the crossing level of pair B at code 0 spreads
+  over 0.27 to 0.60 of VDD instead of 0.41 to 0.80.
 
 Drawn core
 ----------

@@ -118,7 +118,7 @@ Other targets, each of which writes its record into runs/:
 | `make corners RANGE=hi` | conv at every corner, 20 mismatch samples at tt, and in hi 20 samples at slow_cold |
 | `make noise` | the frozen-LO noise estimate at every corner |
 | `make lowave` | the LO driver through all eight codes of each pair, with a plot |
-| `make trim-reach` | each pair's duty error over 40 samples at tt and pair A's reach at codes -4 and +3 |
+| `make trim-reach` | each pair's duty error over 40 samples at tt and pair A's reach at codes -4 and +3, on the schematic core and again on the extracted core |
 | `make twotone` | transistor two-tone in hi at tt, slow_cold, fast_hot and ss with res high at 85 C and 1.62 V |
 | `make im2` | transistor two-tone on three samples at code 0 and one step of each pair, IM2 as phasors |
 | `make crossings` | conv, startup and loop at the four crossings of benches/crossings.toml, and the LO at 0.2 and 0.5 V peak |
