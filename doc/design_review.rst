@@ -154,8 +154,8 @@ covering test or run is in the project today.
      - Pairs cross low, 0.42 of VDD at tt, and D1, D2 dip by 0.25 V at every crossing.
      - serious
      - Headroom is judged by the least Vds of M1 and M2 and not by a share of VDD, at every corner and at
-       the extreme codes. The matched chain with fast finals crossing near mid-rail holds 0.186 V at
-       slow_cold hi at every code. The starve-limited finals of commit ae00e80 held 0.015 V.
+       the extreme codes. The matched chain with fast finals and a W 6 um pull-up switch holds 0.154 V
+       at slow_cold hi at every code. The starve-limited finals of commit ae00e80 held 0.015 V.
      - rows headroom, headroom_codes_low and headroom_codes_high
      - yes
    * - R3-3
@@ -172,8 +172,8 @@ covering test or run is in the project today.
        against pair A's span of -5 to +3 ps.
      - serious
      - The lodrv bench prints each pair's duty error at code 0 from the crossing phases. Push-pull
-       squarers and pre-drivers with the pairs crossing near mid-rail give 1.49 ps (pair A) and 1.79 ps
-       (pair B) over 40 samples on the extracted core.
+       squarers and pre-drivers, and main pull-downs of the finals at L 0.5 um, give 1.48 ps (pair A)
+       and 1.62 ps (pair B) over 40 samples on the extracted core.
      - rows lo_duty_a and lo_duty_b (40 samples); ``make lodrv-duty``
      - yes
    * - R3-5
@@ -203,9 +203,10 @@ covering test or run is in the project today.
        the extracted core draws other samples.
      - serious
      - Pair A's range sized from sigma over 40 samples (3.5 sigma), recorded on the extracted core.
-       The driver is matched, but its fast edges leave pair A a range of about -0.6 to +0.3 ps at tt,
-       short of 3.5 sigma, and at code -4 three of 40 samples leave LOAN at 10% of VDD, so ``make
-       trim-reach`` stops without a record.
+       The driver is matched and every sample swings at codes -4, 0 and +3, but its fast edges leave
+       pair A a median reach of -1.22 and +0.72 ps on the extracted core, 0.14 of 3.5 sigma (1.51 ps
+       with the switch threshold), and a worst offset-to-range ratio of 6.1 (0.10 and 12.7 on the
+       schematic core).
      - ``make trim-reach``
      - yes, unmet
    * - R3-9
@@ -220,8 +221,10 @@ covering test or run is in the project today.
      - serious
      - Unit starve fingers, each leg 1/14 of its own side's current, made the trim a mode in the driver
        of commit ae00e80, whose slow edges broke headroom. The finals kept are fast, the code leaves the
-       crossing level in place (lowave bench), and the step is small. Headroom is judged at codes -4 and
-       +3 of both pairs.
+       crossing level in place (lowave bench), and the step is small. By a DC check of the mirrors at tt
+       a pull-down unit of pair A is a sixth of its side's 240 uA and a pull-up unit 1% of its side's
+       820 uA, so the code acts through the fall and the trim is not yet a mode; the device comments say
+       so. Headroom is judged at codes -4 and +3 of both pairs.
      - rows headroom_codes_low and headroom_codes_high; ``make lowave``
      - partly
    * - R3-11

@@ -111,6 +111,31 @@ def report(samples):
     return "\n".join(lines)
 
 
+SAME_PHASE_DEG = 30.0
+FINE_WEIGHT = 1 / 8  # pair B's eight codes fill one step of pair A
+
+
+def summary(samples):
+    """Plain answers: do the pairs act on the same IM2, pair B's weight, the code pairs needed."""
+    ordered = sorted(samples.items())
+    same = [number for number, result in ordered if abs(result.angle_deg) <= SAME_PHASE_DEG]
+    other = [f"{number} ({result.angle_deg:.0f} deg)" for number, result in ordered if number not in same]
+    weights = np.array([result.weight for _, result in ordered])
+    edge = [number for number, result in ordered if min(result.codes) == CODES[0] or max(result.codes) == CODES[-1]]
+    lines = [
+        f"same IM2: the steps of the two pairs lie within {SAME_PHASE_DEG:.0f} deg of each other in "
+        f"{len(same)} of {len(ordered)} samples" + (f"; not in sample {', '.join(other)}" if other else ""),
+        f"weight of pair B: {weights.min():.3f} to {weights.max():.3f} of pair A's step (median {np.median(weights):.3f}), "
+        f"against the {FINE_WEIGHT:.3f} that lets its eight codes fill one step of pair A",
+        "code pairs needed (A, B): " + "; ".join(f"sample {number} {result.codes[0]:+d}, {result.codes[1]:+d}"
+                                                  for number, result in ordered),
+        f"at the edge of the code range in {len(edge)} of {len(ordered)} samples, where the offset may lie beyond the trim's reach",
+    ]
+    if any(math.isnan(result.superposition) for _, result in ordered):
+        lines.append("superposition: nan where no run at codes (1, 1) was made, so it is not checked there")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the bench's folder of runs, e.g. build/im2/spec/twotone")
@@ -126,6 +151,7 @@ def main(argv=None):
     except (MeasureError, rawfile.RawError, KeyError, OSError) as error:
         return bench.fail("im2_trim", error)
     print(report(samples))
+    print(summary(samples))
     return 0
 
 

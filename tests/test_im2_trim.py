@@ -79,3 +79,14 @@ def test_truncated_run_fails(tmp_path, capsys):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         im2_trim.collect(tmp_path, "twotone.raw", LO, RF1, RF2, 0.3e-6)
+
+
+def test_summary_says_phase_weight_and_codes():
+    same = im2_trim.Sample(40.0, UNIT, UNIT / 8, 0.0, 0.125, (2, -1), 60.0, math.nan)
+    apart = im2_trim.Sample(45.0, UNIT, 1j * UNIT, 90.0, 1.0, (-4, 3), 47.0, math.nan)
+    text = im2_trim.summary({1: same, 2: apart})
+    assert "within 30 deg of each other in 1 of 2 samples; not in sample 2 (90 deg)" in text
+    assert "0.125 to 1.000 of pair A's step (median 0.562)" in text
+    assert "sample 1 +2, -1; sample 2 -4, +3" in text
+    assert "at the edge of the code range in 1 of 2 samples" in text
+    assert "superposition: nan" in text

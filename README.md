@@ -71,20 +71,20 @@ Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 
 
 ### Recorded runs
 
-These were rewritten on the circuits of commit 290c079 by the make targets named, with tansy_core
-extracted.
+These were rewritten on the circuits of commit 5e043f3 by the make targets named, with tansy_core
+extracted unless a row says otherwise.
 
 | Run | Result |
 |---|---|
-| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -3.11 dBm at tt, -4.82 dBm at slow_cold, -2.34 dBm at fast_hot and -4.73 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 86.1, 85.3, 88.2 and 79.8 dBm there |
-| `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 42.6, 42.5 and 56.6 dBm. A step of pair A moves the IM2 by only 0.15 to 2.2 uV at the IF, and a step of pair B by 0.86 to 3.7 times that, within 4 to 16 degrees of the same phase, so the two pairs still act on the same IM2 but pair B's weight is not the intended eighth. The linear prediction at the best code pair is 42.9, 44.4 and 60.7 dBm, all at the edge of the code range |
-| `make crossings` (runs/crossings.txt) | at the four crossings, both ranges, codes 0, -4 and +3: gain 10.35 dB at worst (lo, ff with res high, 85 C, 1.62 V; open, see crossing_gain in signoff/pending), least Vds 0.206 V, start-up 279 to 400 ns, phase margin 66.3 to 68.2 deg. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain 11.57 dB at worst, least Vds 0.179 V |
-| `make noise` (runs/noise.txt) | nf_1m 12.08 to 14.31 dB, nf_10k 20.76 to 22.09 dB, full edges 4.3 to 4.7% (rise) and 5.9 to 8.2% (fall) of the period, T/2 frozen with the quad carrying over 99.9% of the tail and M1 at 0.247 V or more |
-| `make corners` (runs/corners_*, runs/mismatch_*) | 20 samples at tt: least Vds 0.344 to 0.418 V (hi) and 0.541 to 0.605 V (lo); 20 samples at slow_cold hi: 0.143 to 0.223 V. The power_lo lines printed in the hi files judge the hi run, because `--at range=1` overrides the row's own range |
-| `make lowave` (runs/lowave*, doc/lowave_tt.png) | edges of 3.4 to 3.7% (rise) and 4.7 to 6.6% (fall) of the period (10-90%), pairs crossing at 0.41 to 0.80 of VDD; pair A spans -0.62 to +0.31 ps at tt, -0.96 to +0.63 ps at slow_cold and -0.80 to +0.17 ps at fast_hot, pair B under 0.15 ps over its whole range |
-| `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.49 ps (A) and 1.79 ps (B) over 40 samples at tt, crossing level 0.35 to 0.80 of VDD over the samples |
-| `make variants` (runs/variants.txt) | IREF 500 ns late: settled 241 to 470 ns after it; LO 500 ns late: 19 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
-| `make trim-reach` | stopped without a record: at code -4 of pair A, 3 of the 40 samples at tt (samples 2, 21 and 37) leave LOAN at 0.182 V at its lowest, against the 0.18 V (10% of VDD) that the lodrv bench asks of a full swing, so the bench refuses them and the script refuses an incomplete set (build/trim_reach.log). With pair A at code -4 LOAN's final has only its main pull-down device left |
+| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -3.06 dBm at tt, -4.74 dBm at slow_cold, -2.32 dBm at fast_hot and -4.77 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 81.9, 75.7, 91.9 and 80.8 dBm there |
+| `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 42.9, 41.0 and 57.8 dBm. The two pairs' steps lie within 30 deg of each other in samples 1 and 3 and 132 deg apart in sample 2, where pair A's step is only 0.18 uV. Pair B's step is 0.45 to 3.5 times pair A's, not the intended eighth. The best code pairs are (-4, -4), (-4, +3) and (-4, -4), all at the edge of the code range, with a linear prediction of 43.4, 41.2 and 67.9 dBm |
+| `make crossings` (runs/crossings.txt) | at the four crossings, both ranges, codes 0, -4 and +3: gain 10.45 dB at worst (lo, ff with res high, 85 C, 1.62 V) against 10.4 dB, least Vds 0.181 V, start-up 280 to 404 ns, phase margin 66.3 to 68.2 deg. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain 11.57 dB at worst, least Vds 0.147 V |
+| `make noise` (runs/noise.txt) | nf_1m 12.07 to 14.25 dB, nf_10k 20.58 to 21.46 dB, full edges 4.5 to 5.0% (rise) and 5.0 to 6.8% (fall) of the period, T/2 frozen with the quad carrying over 99.9% of the tail and M1 at 0.228 V or more |
+| `make corners` (runs/corners_*, runs/mismatch_*) | every corner: least Vds 0.154 V (hi, slow_cold) and 0.368 V (lo). 20 samples at tt: 0.320 to 0.391 V (hi) and 0.532 to 0.594 V (lo); 20 samples at slow_cold hi: 0.113 to 0.189 V. The power_lo lines printed in the hi files judge the hi run, because `--at range=1` overrides the row's own range |
+| `make lowave` (runs/lowave*, doc/lowave_tt.png) | edges of 3.6 to 4.0% (rise) and 4.0 to 5.4% (fall) of the period (10-90%), pairs crossing at 0.36 and 0.38 of VDD at tt, 0.29 to 0.30 at slow_cold and 0.69 at fast_hot; pair A spans -0.55 to +0.32 ps at tt, -1.00 to +0.70 ps at slow_cold and -0.41 to +0.12 ps at fast_hot, pair B under 0.07 ps over its whole range and not monotonic at fast_hot |
+| `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.48 ps (A) and 1.62 ps (B) over 40 samples at tt, crossing level 0.26 to 0.57 (A) and 0.27 to 0.60 (B) of VDD over the samples |
+| `make variants` (runs/variants.txt) | IREF 500 ns late: settled 225 to 472 ns after it; LO 500 ns late: 17 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
+| `make trim-reach` (runs/trim_reach.txt) | 40 samples at tt, codes -4, 0 and +3 of pair A. Extracted core: duty-error sigma 1.48 ps (A) and 1.62 ps (B), switch threshold 0.29 ps, total 1.51 ps; median reach -1.22 ps and +0.72 ps (least 0.67 and 0.40 ps), 0.14 of the 3.5 sigma asked, worst offset-to-range ratio 6.1. Schematic core: sigma 1.60 ps (A) and 1.49 ps (B), reach -0.89 and +0.55 ps, 0.10 of 3.5 sigma, worst ratio 12.7. Not met (trim_weights in signoff/pending) |
 `.ci/run` took 1814 s (30 min) on 8 cores for commit 290c079, tests and both sign-off runs included,
 while the recorded runs above ran on the same machine at the same time. On an otherwise idle machine
 it took 992 s (17 min) for commit 1503694, which changed only documents, records and pending reasons.
@@ -161,15 +161,15 @@ ways. A 50 kohm feedback resistor self-biases it at its trip point, because at s
 exceeds the 1.62 V supply and a plain inverter would barely conduct. The pre-driver is push-pull in the
 same way, with its PMOS two thirds of the squarer's against an 80 uA sink, so with no LO it rests low
 and the four gates rest at VDD. Each final has a large short-channel pull-up starve device, a pull-up
-switch of W 8 um and a pull-down starved from NB, and its trim legs have their enable switches between
-the rail and the leg.
+switch of W 6 um and a pull-down starved from NB through a main device at L 0.5 um and legs at L 0.5 um
+(pair A) or 0.75 um (pair B), and its trim legs have their enable switches between the rail and the leg.
 
 The first cut sat every squarer and pre-driver edge on a constant-current sink, and the sinks'
-mismatch gave a duty-error sigma of 22.4 ps over 40 samples. With push-pull stages the sigma is 1.49 ps
-(pair A) and 1.79 ps (pair B) over 40 samples at tt on the extracted core, and the two gates of a pair
-cross near mid-rail, where a delay common to the two chains cancels in the duty. The full edges take
-4.3% (rise) and 6.6% (fall) of the period at tt, and the pairs cross at 0.46 (A) and 0.55 (B) of VDD at
-tt. Edges this fast hold M1 and M2 at 0.186 V of Vds at slow_cold hi, but the starve legs then act on
+mismatch gave a duty-error sigma of 22.4 ps over 40 samples. With push-pull stages the sigma is 1.48 ps
+(pair A) and 1.62 ps (pair B) over 40 samples at tt on the extracted core (`make lodrv-duty`). The full
+edges take 4.5% (rise) and 5.4% (fall) of the period at tt (`make noise`), and the pairs cross at 0.36
+(A) and 0.38 (B) of VDD at tt (`make lowave`). Edges this fast hold M1 and M2 at 0.154 V of Vds at
+slow_cold hi at every code (signoff headroom rows), but the starve legs then act on
 little of each edge, so the trim step is small (see Open items). The finals of the matched driver of
 commit ae00e80, with unit-finger starve mirrors, gave a clean trim but edges of 17% to 28% of the
 period, which left M1 at 15 mV at slow_cold hi. The attempts in between are in doc/design_notes.rst.
@@ -274,13 +274,11 @@ Everything that is not met or not built yet stands in signoff/pending with its r
 
 - The model, the trim search, the datasheet and their rows (IIP3 on the model, IIP2 after trim, model
   agreement), and the model fault. These are the third stage.
-- The trim step. With the fast edges pair A spans only about -0.6 to +0.3 ps at tt, far short of the
-  3.5 sigma of the duty error that its range should cover, pair B's IM2 step is as large as pair A's
-  or larger, and at code -4 of pair A LOAN stops at 10% of VDD in 3 of 40 samples. A final that is
-  starve-limited for the trim and still fast enough for headroom is the open design item
+- The trim step. With the fast edges pair A's median reach over 40 samples is -1.22 to +0.72 ps on the
+  extracted core, 0.14 of the 3.5 sigma of the offset that its range should cover (`make trim-reach`),
+  and pair B's IM2 step is 0.45 to 3.5 times pair A's instead of an eighth (`make im2`). A final that
+  is starve-limited for the trim and still fast enough for headroom is the open design item
   (trim_weights, lo_edge_shape).
-- The lo-range gain at the hot ff crossing with res high and 1.62 V is 10.35 dB against the 10.4 dB
-  asked at every crossing (crossing_gain).
 
 Design failures met on the way are kept in doc/design_notes.rst, and the review of the plan in
 doc/design_review.rst.
