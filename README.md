@@ -40,7 +40,7 @@ RANGE -----+ 60/200 uA   |
 ## Results
 
 The tables below are from `signoff run` of both configurations in `.ci/run` on a clean clone of commit
-290c079. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
+727c1c6. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
 only the model and trim rows open (signoff/pending). tansy_core is simulated from its extracted layout
 (Magic, capacitance only) in every row, and tansy_load and tansy_lodrv from their schematics with
 estimated wire loads. signoff labels the whole-IP rows "met on the schematic", and its last line names
@@ -51,18 +51,18 @@ from .noise.
 |---|---|---|---|---|---|
 | Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.62 dB | tt | | met |
 | Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.58 dB | fast_hot | 11.58 to 13.43 | met |
-| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.22 dB | fast_hot | 14.22 to 17.28 | met |
-| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.122 mW | tt | | met |
-| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.874 mW | tt | | met |
-| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.31 dB | fast_hot | 12.08 to 14.31 | met |
-| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 22.09 dB | fast_hot | 20.76 to 22.09 | met |
+| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.22 dB | fast_hot | 14.22 to 17.30 | met |
+| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.104 mW | tt | | met |
+| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.856 mW | tt | | met |
+| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.25 dB | fast_hot | 12.07 to 14.25 | met |
+| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 21.46 dB | fast_hot | 20.58 to 21.46 | met |
 | LO start-up (lo_startup) | at most 1000 ns | 473 ns | slow_cold | 220 to 473 | met |
 | Squarer loop phase margin (lo_stability) | at least 60 deg | 65.2 deg | fast_hot | 65.2 to 68.3 | met |
-| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.186 V | slow_cold hi | 0.186 to 0.802 | met |
-| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.186 V | slow_cold hi | 0.186 to 0.801 | met |
-| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.186 V | slow_cold hi | 0.186 to 0.801 | met |
-| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.49 ps | tt | | met |
-| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.79 ps | tt | | met |
+| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.797 | met |
+| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | met |
+| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | met |
+| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.48 ps | tt | | met |
+| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.62 ps | tt | | met |
 | IIP3, IIP2 after trim, model agreement | | | | | open, model not built |
 
 The drawn core alone (signoff/tansy_core.toml): zero DRC errors in the kit's KLayout deck and in
@@ -85,9 +85,8 @@ extracted unless a row says otherwise.
 | `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.48 ps (A) and 1.62 ps (B) over 40 samples at tt, crossing level 0.26 to 0.57 (A) and 0.27 to 0.60 (B) of VDD over the samples |
 | `make variants` (runs/variants.txt) | IREF 500 ns late: settled 225 to 472 ns after it; LO 500 ns late: 17 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
 | `make trim-reach` (runs/trim_reach.txt) | 40 samples at tt, codes -4, 0 and +3 of pair A. Extracted core: duty-error sigma 1.48 ps (A) and 1.62 ps (B), switch threshold 0.29 ps, total 1.51 ps; median reach -1.22 ps and +0.72 ps (least 0.67 and 0.40 ps), 0.14 of the 3.5 sigma asked, worst offset-to-range ratio 6.1. Schematic core: sigma 1.60 ps (A) and 1.49 ps (B), reach -0.89 and +0.55 ps, 0.10 of 3.5 sigma, worst ratio 12.7. Not met (trim_weights in signoff/pending) |
-`.ci/run` took 1814 s (30 min) on 8 cores for commit 290c079, tests and both sign-off runs included,
-while the recorded runs above ran on the same machine at the same time. On an otherwise idle machine
-it took 992 s (17 min) for commit 1503694, which changed only documents, records and pending reasons.
+`.ci/run` took 979 s (16 min) on 8 cores for commit 727c1c6, tests and both sign-off runs included, on
+an otherwise idle machine. With the recorded runs sharing the machine it took 1814 s for commit 290c079.
 
 ![Shift of each pair's crossing against its code at tt](doc/lowave_tt.png)
 
