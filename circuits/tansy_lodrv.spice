@@ -67,7 +67,7 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 .subckt tansy_lodrv_final IN OUT PB NB U4 U2 U1 U0 D4 D2 D1 D0 VDD VSS wu=36 wd=9 nu=1 nd=1 llu=0.5 lld=0.5 wsu=0.42 wsd=0.42
 
 * main stack
-XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ 790 uA at tt, 3.4 times pair A's pull-down at code 0
+XMPS VU PB VDD VDD sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf=4 ad={2*wu/4*0.29} as={3*wu/4*0.29} pd={4*(wu/4+0.29)} ps={6*(wu/4+0.29)} $ 790 uA at tt; with its legs 3.4 times pair A's pull-down at code 0
 XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad={3*0.29} as={2*3*0.29} pd={2*(3+0.29)} ps={4*(3+0.29)} $ W 6: pairs cross at 0.36 of VDD at tt; W 8 crossed high at ff, 85 C, 1.62 V (10.35 dB in lo), W 4 at 0.27 of VDD
 XMNW OUT IN VD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad={1*0.29} as={2*1*0.29} pd={2*(1+0.29)} ps={4*(1+0.29)}
 XMNS VD NB VSS VSS sky130_fd_pr__nfet_01v8 w={wd} l=0.5 nf=4 ad={2*wd/4*0.29} as={3*wd/4*0.29} pd={4*(wd/4+0.29)} ps={6*(wd/4+0.29)} $ pull-down starve, L 0.5 for matching; at L 0.15 code -4 left LOAN at 0.18-0.54 V in 3 of 40 samples
