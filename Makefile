@@ -13,9 +13,16 @@ TONES := --lo 431.92e6 --rf 433.92e6 --rf2 434.32e6
 comma := ,
 range_value = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 
-.PHONY: all venv layout core layout-picture typ corners noise lowave lodrv-duty trim-reach twotone im2 crossings variants test check clean
+CORNER ?= tt
+corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,$(if $(filter tt,$(CORNER)),tt,$(error CORNER must be tt, ss or ff))))
+MODEL_COLUMNS := gain_db,iip3_dbm,iip2_dbm,qs_gain_db,qs_iip3_dbm,qs_iip2_dbm,qs_unsolved,extract_s,model_s
+
+.PHONY: all venv layout core layout-picture typ corners noise lowave lodrv-duty trim-reach twotone im2 crossings variants \
+	model iip2-trim test check clean
 
 all: check
+
+include model/model.mk
 
 build/venv/stamp: requirements.txt
 	python3 -m venv build/venv
@@ -107,11 +114,36 @@ variants: venv layout
 	-$(SIGNOFF) sim --out build/variants_lo $(CONFIG) startup --corner $(CORNERS) --at lo_start=500e-9 | tee -a runs/variants.txt
 	-$(SIGNOFF) sim --out build/variants_idle $(CONFIG) idle conv --corner $(CORNERS) --at range=0,1 | tee -a runs/variants.txt
 
+# REAL-NUMBER MODEL
+# The model bench runs only at the nominal sample, so the 20 samples go through the trim bench with
+# search=0, which stops at the model's untrimmed figures. One transistor two-tone is timed beside them.
+model: venv layout model-bin
+	mkdir -p runs build
+	-$(SIGNOFF) sim --out build/model_$(CORNER)_$(RANGE) $(CONFIG) trim --corner $(corner_name) --samples 20 \
+		--at range=$(range_value) --at search=0 > build/model_$(CORNER)_$(RANGE).log
+	SECONDS=0; $(SIGNOFF) sim -j 1 --out build/model_twotone_$(CORNER) $(CONFIG) twotone --corner $(corner_name) \
+		--at range=$(range_value) > build/model_twotone_$(CORNER).log || true; \
+	echo "one transistor two-tone at $(corner_name) (twotone bench, code 0, one core): $$SECONDS s" \
+		> build/model_twotone_$(CORNER).time
+	{ echo "== make model CORNER=$(CORNER) RANGE=$(RANGE): 20 samples at $(corner_name), model and quasi-static figures"; \
+	  $(PYTHON) -m measure.records build/model_$(CORNER)_$(RANGE) trim --columns $(MODEL_COLUMNS); \
+	  cat build/model_twotone_$(CORNER).time; } | tee runs/model_$(CORNER)_$(RANGE).txt
+
+# Every code of each pair captured and all 64 code pairs run on the model, at tt and slow_cold in both ranges
+iip2-trim: venv layout model-bin
+	mkdir -p runs
+	for corner in tt slow_cold; do for range in 1 0; do \
+		$(SIGNOFF) sim --out build/iip2_trim_$${corner}_$${range} $(CONFIG) trim --corner $$corner --samples 20 \
+			--at range=$$range --at search=2 > build/iip2_trim_$${corner}_$${range}.log || true; \
+	done; done
+	$(PYTHON) -m measure.trim_record build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
+		build/iip2_trim_slow_cold_0 | tee runs/iip2_trim.txt
+
 # TESTS AND SIGN-OFF
-test: venv
+test: venv model-bin
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model-bin
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \
