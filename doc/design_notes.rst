@@ -288,3 +288,45 @@ Drawn core
   asymmetry of the wiring. One 4 um finger per switch instead of two 2 um fingers lowered IIP2 to 83.1
   dBm, because the kit's model is binned by finger width. The schematic now gives each switch and tail
   unit the finger count it is drawn with.
+
+Model and trim search
+---------------------
+
+- **DC sweeps fell back to gmin stepping at every point.** A sweep of the extracted core with D1, D2, the
+  gates and the IF nodes held took about 150 Newton iterations a point (60 ms), and the first operating
+  point converged to two solutions 0.7% apart depending on the method. The cause is the tail's RANGE
+  pass-gate node GATEHI, which carries no DC current. The table decks now hold it at its operating point,
+  which leaves 15 iterations a point (2.2 ms) and one solution.
+- **Operating point with all of the tail in IFP.** The first table deck turned on AP and BN, which both
+  reach IFP, so IFP sat at 0.47 V and IFN at VDD, and the IF grids were centred on those levels. AP and BP
+  are now the ones on, so each IF node carries half of the tail as it does on average.
+- **Gates past the ends of the gate grid.** The gates overshoot the rails by 25 mV on the normal driver and
+  by 0.1 V where an edge is slow, and the model clamped them. The gate grid runs 0.2 V past each rail.
+- **IF nodes past their grid.** With IF grids of +-0.15 V the two-tone's IF swing of +-0.17 V per node was
+  clamped in 8% of the evaluations and the nominal IIP2 read 69.5 dBm. The IF grids are +-0.24 V about each
+  node's own level.
+- **Intermodulation made by the interpolation.** With no mismatch, perfectly symmetric tables and gates,
+  the model still gave 11 uV at 400 kHz (IIP2 near 60 dBm), although its output is exactly odd in the RF
+  voltage. The IF swing crosses the grid lines of the switch tables' IF dimension every IF cycle, and the
+  cubic through the raw points changes its curvature there. Holding the switch currents independent of the
+  IF level removed it, while smoothing the gm or the D1 dimension did not. Each switch column is now a
+  fifth-order polynomial in the IF level (0.2 to 0.7 uA from the simulated points), resampled on a grid of
+  12 points, and the same tables give 0.33 uV with gain and IIP3 unchanged. A quadratic fit removed it too
+  but moved IIP3 by 1.3 dB.
+- **Gain compared at two drive levels.** The model's two-tone gain at -30 dBm per tone was compared with
+  conv's gain at -40 dBm, and the 0.2 dB of compression between them showed up as model error. The model
+  bench now runs the model under conv's drive for the comparison and prints the two-tone gain beside it.
+- **Drain grids too narrow for a slow edge.** With a final's pull-up a tenth of its width (a scratch run),
+  D2 dipped below the gm table's 0.2 V end and the model stopped, as it must on a clamped input. The
+  drain grids now run from 0.05 V (gm) and 0 V (switches) to 1.25 V and VDD - 0.3 V.
+- **Model outputs of 9 MB each.** A 64-pair search wrote 0.6 GB a sample. The trim bench deletes each
+  output once its IM2 is read.
+- **Code 0 read from an unsettled LO chain.** With the first capture at 100 ns after the operating
+  point, code 0 stood 6 to 9 uV off the line through the other codes of both pairs (sample 1 at tt hi:
+  79.7 uV at code 0 against 83.7 to 93.1 uV at the others), so every pair looked non-linear in its code.
+  Captures of code 0 every 80 ns on the same sample gave 80.0, 85.6, 86.2, 86.3 and 86.5 uV, and the
+  model's IF offset moved with them. The first capture is now taken at 250 ns. A maximum step of 40 ps in
+  place of 20 ps moved the IM2 by 2 uV, so the step stays at 20 ps.
+- **Table extraction time.** One DC sweep for each switch took 24 s of the 30 s extraction. Pair B's
+  gates and D2 now follow pair A's through controlled sources in a deck of their own, so one sweep gives
+  AP with BP and another AN with BN, and the tables take 19 s at tt with the nominal figures unchanged.

@@ -20,24 +20,34 @@ from .model_tables import (GmTable, LoadTable, SwitchTable, Tables, TableError, 
 
 LO = 431.92e6
 GATE_NETS = ("loap", "loan", "lobp", "lobn")
-SWITCH_SOURCES = {"ap": ("vgap", "vd1"), "an": ("vgan", "vd1"), "bp": ("vgbp", "vd2"), "bn": ("vgbn", "vd2")}
-SWITCH_IF = {"ap": "vifp", "an": "vifn", "bp": "vifn", "bn": "vifp"}
+GATES = """Vgap loap 0 {vdd}
+Vgan loan 0 0
+Vgbp lobp 0 {vdd}
+Vgbn lobn 0 0"""
+# In the switch deck pair B's gates and D2 follow pair A's gates and D1, so that one sweep gives a
+# switch of each pair: AP with BP, and AN with BN.
+FOLLOWING = """Vgap loap 0 0
+Vgan loan 0 0
+Egbp lobp 0 loap 0 1
+Egbn lobn 0 loan 0 1"""
+SWEPT_TOGETHER = (("vgap", ("ap", "bp")), ("vgan", ("an", "bn")))
+SWITCH_IF = {"ap": "vifp", "an": "vifn", "bp": "vifn", "bn": "vifp"}  # the IF node of each switch
 
 # GRIDS
 RF_SPAN = 0.16
 RF_STEP = 0.02
 GM_ORDER = 7
-DRAIN_GRID = (0.2, 1.0, 9)
-GATE_POINTS = 21
-GATE_MARGIN = 0.1  # the gates overshoot the rails by about 25 mV
-SOURCE_GRID = (0.05, 0.40, 15)  # from 0.05 V to VDD - 0.40 V
+DRAIN_GRID = (0.05, 1.25, 13)
+GATE_POINTS = 23
+GATE_MARGIN = 0.2  # the gates overshoot the rails by 25 mV, and by 0.1 V on slow edges
+SOURCE_GRID = (0.0, 0.30, 17)  # from 0 V to VDD - 0.30 V
 IF_SPAN = (0.24, 7)  # IF level +-0.24 V around its operating point, beyond the two-tone swing
 IF_ORDER = 5
 IF_POINTS = 12
 LOAD_SPAN = (0.5, 21)
 
 # LO CAPTURE
-SETTLE = 100e-9
+SETTLE = 250e-9  # the chain drifts by 6 uV of IM2 between 100 and 250 ns, and by 0.2 uV after
 STEP = 40e-9
 PERIODS = 8
 POINTS = 256
@@ -59,10 +69,6 @@ Vblo iblo 0 {iblo}
 Cifp ifp 0 1p
 Cifn ifn 0 1p
 {top}
-Vgap loap 0 {vdd}
-Vgan loan 0 0
-Vgbp lobp 0 {vdd}
-Vgbn lobn 0 0
 {held}
 .control
 set num_threads=1
@@ -155,7 +161,7 @@ let v_ifp = v(ifp)
 let v_ifn = v(ifn)
 let v_gatehi = v({gatehi})
 write op.raw v_d1 v_d2 v_ifp v_ifn v_gatehi"""
-    text = CORE_DECK.format(title="model operating point", held="", analyses=analyses, iblo=0.9,
+    text = CORE_DECK.format(title="model operating point", held=GATES.format(vdd=settings["vdd"]), analyses=analyses, iblo=0.9,
                             top=top_capacitors(settings["root"]), **settings)
     bench.run_deck(folder, "op", text, timeout=300, strict=True)
     plot = rawfile.last(folder / "op.raw", "operating point")
@@ -194,8 +200,7 @@ def _sweep(source, values):
 
 def table_analyses(vdd, levels, found):
     """Control lines of the table deck. Every sweep appends its plot to tables.raw in this order:
-    the AC solves, the gm sweeps (one per D2 level), the switch sweeps (per switch, one per IF level)
-    and the load sweep."""
+    the AC solves, the gm sweeps (one per D2 level) and the load sweeps."""
     lines = []
 
     # capacitance of D1, D2 (LO frequency) and IFP, IFN (IF), at both one-switch-on states
@@ -211,14 +216,6 @@ def table_analyses(vdd, levels, found):
         lines += [f"alter vd2 dc = {level:.6g}", f"dc {_sweep('vrf', found.vrf)} {_sweep('vd1', found.drain)}",
                   "let i1 = -i(vd1)", "let i2 = -i(vd2)", "write tables.raw i1 i2"]
 
-    # switches: one gate swept, the other three off, the transconductor at rest, each IF node about its own level
-    for name, (gate, drain) in SWITCH_SOURCES.items():
-        for level_p, level_n in zip(found.if_p, found.if_n):
-            lines += ["alter vifp dc = {0:.6g}".format(level_p), "alter vifn dc = {0:.6g}".format(level_n),
-                      f"dc {_sweep(gate, found.gate)} {_sweep(drain, found.source)}",
-                      f"let current = i({drain})", "write tables.raw current"]
-        lines += ["alter vd1 dc = {0:.6g}".format(levels["v_d1"]), "alter vd2 dc = {0:.6g}".format(levels["v_d2"])]
-
     # load: switches off, each IF node swept alone
     lines += ["alter vifp dc = {0:.6g}".format(levels["v_ifp"]), "alter vifn dc = {0:.6g}".format(levels["v_ifn"]),
               f"dc {_sweep('vifp', found.load)}", "let ip = i(vifp)", "write tables.raw ip",
@@ -226,12 +223,28 @@ def table_analyses(vdd, levels, found):
     return "\n".join(lines)
 
 
-def table_deck(settings, levels, found, gatehi):
-    held = "\n".join([f"Vgh {gatehi} 0 {levels['v_gatehi']:.6g}",
-                      f"Vd1 xcore.d1 0 {levels['v_d1']:.6g}", f"Vd2 xcore.d2 0 {levels['v_d2']:.6g}",
-                      f"Vifp ifp 0 {levels['v_ifp']:.6g}", f"Vifn ifn 0 {levels['v_ifn']:.6g}"])
-    return CORE_DECK.format(title="model tables", held=held, analyses=table_analyses(settings["vdd"], levels, found),
-                            iblo=0.9, top=top_capacitors(settings["root"]), **settings)
+def switch_analyses(found):
+    """Control lines of the switch deck: for each IF level (each node about its own level) one gate of
+    each pair swept against D1, the other gates off, appended to switches.raw."""
+    lines = []
+    for gate, _ in SWEPT_TOGETHER:
+        for level_p, level_n in zip(found.if_p, found.if_n):
+            lines += ["alter vifp dc = {0:.6g}".format(level_p), "alter vifn dc = {0:.6g}".format(level_n),
+                      f"dc {_sweep(gate, found.gate)} {_sweep('vd1', found.source)}",
+                      "let current_a = i(vd1)", "let current_b = i(ed2)", "write switches.raw current_a current_b"]
+    return "\n".join(lines)
+
+
+def table_decks(settings, levels, found, gatehi):
+    held = [f"Vgh {gatehi} 0 {levels['v_gatehi']:.6g}", f"Vd1 xcore.d1 0 {levels['v_d1']:.6g}",
+            f"Vifp ifp 0 {levels['v_ifp']:.6g}", f"Vifn ifn 0 {levels['v_ifn']:.6g}"]
+    common = dict(iblo=0.9, top=top_capacitors(settings["root"]), **settings)
+    tables = CORE_DECK.format(title="model tables", analyses=table_analyses(settings["vdd"], levels, found),
+                              held="\n".join([GATES.format(vdd=settings["vdd"]), *held, f"Vd2 xcore.d2 0 {levels['v_d2']:.6g}"]),
+                              **common)
+    switches = CORE_DECK.format(title="model switch tables", analyses=switch_analyses(found),
+                                held="\n".join([FOLLOWING, *held, "Ed2 xcore.d2 0 xcore.d1 0 1"]), **common)
+    return tables, switches
 
 
 def _fit(vrf, current, order):
@@ -241,11 +254,14 @@ def _fit(vrf, current, order):
     return coefficients / scale ** np.arange(order + 1), residual
 
 
-def read_tables(path, found, levels, vdd):
+def read_tables(path, switch_path, found, levels, vdd):
     plots = rawfile.read(path)
-    expected = 8 + len(found.drain) + 4 * len(found.if_p) + 2
+    expected = 8 + len(found.drain) + 2
     if len(plots) != expected:
         raise ExtractError(f"{path} holds {len(plots)} plots, not {expected}")
+    sweeps = rawfile.read(switch_path)
+    if len(sweeps) != len(SWEPT_TOGETHER) * len(found.if_p):
+        raise ExtractError(f"{switch_path} holds {len(sweeps)} plots, not {len(SWEPT_TOGETHER) * len(found.if_p)}")
 
     # node capacitances, the mean of the two states
     admittance = np.array([complex(plot["y"][0]) for plot in plots[:8]]).reshape(2, 4)
@@ -277,21 +293,21 @@ def read_tables(path, found, levels, vdd):
     # raw points kinks there and made 10 uV of intermodulation at 400 kHz of its own. Each column is
     # therefore fitted with a polynomial in the IF level and resampled on a grid twice as fine.
     switches, switch_residual = {}, 0.0
-    for name in SWITCH_SOURCES:
-        if_grid = found.if_p if SWITCH_IF[name] == "vifp" else found.if_n
-        current = np.zeros((len(found.gate), len(found.source), len(if_grid)))
-        for m in range(len(if_grid)):
-            raw = np.real(plots[position + m]["current"]).reshape(len(found.source), len(found.gate))
-            current[:, :, m] = (raw - raw[:, :1]).T
-        centre = np.mean(if_grid)
-        flat = current.reshape(-1, len(if_grid))
-        fitted = np.polynomial.polynomial.polyfit(if_grid - centre, flat.T, IF_ORDER)
-        switch_residual = max(switch_residual, float(np.max(np.abs(
-            np.polynomial.polynomial.polyval(if_grid - centre, fitted) - flat))))
-        fine = np.linspace(if_grid[0], if_grid[-1], IF_POINTS)
-        current = np.polynomial.polynomial.polyval(fine - centre, fitted).reshape(len(found.gate), len(found.source), IF_POINTS)
-        switches[name] = SwitchTable(found.gate, found.source, fine, current)
-        position += len(if_grid)
+    for number, (_, names) in enumerate(SWEPT_TOGETHER):
+        for name, column in zip(names, ("current_a", "current_b")):
+            if_grid = found.if_p if SWITCH_IF[name] == "vifp" else found.if_n
+            current = np.zeros((len(found.gate), len(found.source), len(if_grid)))
+            for m in range(len(if_grid)):
+                raw = np.real(sweeps[number * len(if_grid) + m][column]).reshape(len(found.source), len(found.gate))
+                current[:, :, m] = (raw - raw[:, :1]).T
+            centre = np.mean(if_grid)
+            flat = current.reshape(-1, len(if_grid))
+            fitted = np.polynomial.polynomial.polyfit(if_grid - centre, flat.T, IF_ORDER)
+            switch_residual = max(switch_residual, float(np.max(np.abs(
+                np.polynomial.polynomial.polyval(if_grid - centre, fitted) - flat))))
+            fine = np.linspace(if_grid[0], if_grid[-1], IF_POINTS)
+            current = np.polynomial.polynomial.polyval(fine - centre, fitted).reshape(len(found.gate), len(found.source), IF_POINTS)
+            switches[name] = SwitchTable(found.gate, found.source, fine, current)
 
     load = LoadTable(found.load, np.real(plots[position]["ip"]), np.real(plots[position + 1]["in"]))
     return Tables(GmTable(found.drain, found.drain, i1, i2), switches, load, nodes), {"gm_fit_residual_ua": worst * 1e6,
@@ -380,9 +396,11 @@ def extract(folder, settings, states, timing=None):
     start = time.perf_counter()
     levels = operating_point(folder, settings, gatehi)
     found = grids(settings["vdd"], levels)
-    (folder / "tables.raw").unlink(missing_ok=True)
-    bench.run_deck(folder, "tables", table_deck(settings, levels, found, gatehi), timeout=1800, strict=True)
-    tables, residual = read_tables(folder / "tables.raw", found, levels, settings["vdd"])
+    tables_text, switches_text = table_decks(settings, levels, found, gatehi)
+    for name, text in (("tables", tables_text), ("switches", switches_text)):
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+        bench.run_deck(folder, name, text, timeout=1800, strict=True)
+    tables, residual = read_tables(folder / "tables.raw", folder / "switches.raw", found, levels, settings["vdd"])
     write_all(folder / "tables", tables)
     timing.add("tables_s", start)
 

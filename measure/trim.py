@@ -40,6 +40,8 @@ class Point:
 
 
 def model_point(folder, tables, gates_a, gates_b, name):
+    """The model's IM2 at one code pair. The output (9 MB) is removed once read, because a full search
+    makes 64 of them for every sample."""
     amplitude = tone_amplitude()
     output = model_run.run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, RF1, RF2, STOP)
     outside = {key: value for key, value in model_run.clamped(folder / f"{name}.log").items() if value}
@@ -48,6 +50,7 @@ def model_point(folder, tables, gates_a, gates_b, name):
     run = read_run(output, LO, RF1, RF2, SETTLE)
     plot = rawfile.last(output, "transient")
     inside = plot["time"] >= SETTLE
+    output.unlink()
     return Point(run.im2, run.iip2_dbm(), float(np.mean(plot["vif"][inside])) * 1e3), run
 
 

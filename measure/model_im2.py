@@ -1,0 +1,500 @@
+"""The model's untrimmed IM2 and IM2 per code against transistor two-tone runs of the same mismatch samples."""
+
+import argparse
+import cmath
+import csv
+import hashlib
+import math
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, rawfile
+from .im2_trim import read_run
+from .model import LO, RF1, RF2, SETTLE
+from .spectrum import MeasureError, _common_period, mean, phasor, window
+
+ROOT = Path(__file__).resolve().parent.parent
+TWOTONE = ROOT / "benches" / "twotone.sp"
+CODES = tuple(range(-4, 4))
+STATES = ((0, 0), (1, 0), (0, 1))
+CHOSEN = 3
+BAND_DB = 1.2
+BAND_DEG = 8.0
+TIMEOUT = 3600
+GRID_COLUMNS = ["code_a", "code_b", "im2_re_uv", "im2_im_uv", "iip2_dbm", "if_offset_mv"]
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+?)_range_(?P<range>[-\d.]+)(?:_.*)?_sample_(?P<sample>\d+)$")
+
+
+class CheckError(ValueError):
+    """An input is missing or not what the comparison needs."""
+
+
+# COMPARISON ARITHMETIC
+
+def wrap(degrees):
+    """An angle in (-180, 180]."""
+    folded = math.fmod(degrees, 360.0)
+    if folded > 180.0:
+        folded -= 360.0
+    elif folded <= -180.0:
+        folded += 360.0
+    return folded
+
+
+def polar(value):
+    """Magnitude in dB and angle in degrees of a complex ratio."""
+    if value == 0 or not cmath.isfinite(value):
+        raise CheckError(f"the ratio {value} has no magnitude in dB")
+    return 20 * math.log10(abs(value)), wrap(math.degrees(cmath.phase(value)))
+
+
+@dataclass
+class Phasors:
+    untrimmed: complex  # IM2 at codes (0, 0), volts
+    step_a: complex     # IM2(1, 0) - IM2(0, 0)
+    step_b: complex     # IM2(0, 1) - IM2(0, 0)
+
+    @classmethod
+    def from_states(cls, im2):
+        missing = [state for state in STATES if state not in im2]
+        if missing:
+            raise CheckError(f"no IM2 at codes {', '.join(map(str, missing))}")
+        return cls(im2[0, 0], im2[1, 0] - im2[0, 0], im2[0, 1] - im2[0, 0])
+
+    def ratio(self, pair):
+        step = self.step_a if pair == "a" else self.step_b
+        if step == 0:
+            raise CheckError(f"pair {pair.upper()}'s step leaves the IM2 exactly unchanged")
+        return self.untrimmed / step
+
+
+def inside(error_db, error_deg):
+    return abs(error_db) <= BAND_DB and abs(error_deg) <= BAND_DEG
+
+
+@dataclass
+class Agreement:
+    model_db: float
+    model_deg: float
+    transistor_db: float
+    transistor_deg: float
+    error_db: float   # model against transistors
+    error_deg: float
+
+    @property
+    def within(self):
+        return inside(self.error_db, self.error_deg)
+
+
+def agreement(model, transistor, pair):
+    """How the model's ratio of the untrimmed IM2 to one pair's IM2 per code lies against the transistors'."""
+    model_ratio, transistor_ratio = model.ratio(pair), transistor.ratio(pair)
+    error_db, error_deg = polar(model_ratio / transistor_ratio)
+    return Agreement(*polar(model_ratio), *polar(transistor_ratio), error_db, error_deg)
+
+
+def largest(untrimmed, count=CHOSEN):
+    """The count sample numbers with the largest |IM2| at code 0, largest first, ties to the lower number."""
+    if len(untrimmed) < count:
+        raise CheckError(f"{len(untrimmed)} samples, fewer than the {count} to choose")
+    return sorted(untrimmed, key=lambda sample: (-abs(untrimmed[sample]), sample))[:count]
+
+
+def line_step(values):
+    """Least-squares IM2 per code through the codes other than 0, and code 0's distance from that line in
+    steps. values maps each code of one pair to its IM2, the other pair at 0."""
+    codes = [code for code in CODES if code != 0]
+    matrix = np.array([[1.0, code] for code in codes], dtype=complex)
+    (offset, slope), *_ = np.linalg.lstsq(matrix, np.array([values[code] for code in codes]), rcond=None)
+    distance = abs(values[0] - offset) / abs(slope) if slope != 0 else math.inf
+    return complex(slope), float(distance)
+
+
+# MODEL GRIDS
+
+@dataclass
+class Grid:
+    path: Path
+    im2: dict        # (code_a, code_b): volts
+    iip2_dbm: dict
+    offset_mv: dict
+
+
+def read_grid(path):
+    """A trim run's grid.csv. Every one of the 64 code pairs must be there once, with finite numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    im2, iip2, offset = {}, {}, {}
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or [cell.strip() for cell in rows[0]] != GRID_COLUMNS:
+        raise CheckError(f"{path} does not begin with the columns {','.join(GRID_COLUMNS)}")
+    for number, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        try:
+            if len(row) != len(GRID_COLUMNS):
+                raise ValueError(f"{len(row)} cells")
+            code_a, code_b = int(row[0]), int(row[1])
+            values = [float(cell) for cell in row[2:]]
+        except ValueError as error:
+            raise CheckError(f"{path} line {number} is not a grid row: {error}") from None
+        if not all(map(math.isfinite, values)):
+            raise CheckError(f"{path} line {number} holds a value that is not finite")
+        if (code_a, code_b) in im2:
+            raise CheckError(f"{path} holds codes {code_a}, {code_b} twice")
+        if code_a not in CODES or code_b not in CODES:
+            raise CheckError(f"{path} line {number} has codes {code_a}, {code_b} outside -4 to +3")
+        im2[code_a, code_b] = complex(values[0], values[1]) * 1e-6
+        iip2[code_a, code_b], offset[code_a, code_b] = values[2], values[3]
+    if len(im2) != len(CODES) ** 2:
+        raise CheckError(f"{path} holds {len(im2)} of the {len(CODES) ** 2} code pairs")
+    return Grid(path, im2, iip2, offset)
+
+
+def sample_folders(folder, expected):
+    """{sample: run folder} of a `signoff sim ... trim` output folder, which must hold the expected count."""
+    found = {}
+    for place in sorted(Path(folder).glob("spec/trim/*")):
+        match = SAMPLE_FOLDER.match(place.name)
+        if not place.is_dir() or not match:
+            continue
+        found[int(match["sample"])] = place
+    if len(found) != expected:
+        raise CheckError(f"{folder} holds {len(found)} trim samples, not {expected}")
+    return found
+
+
+def check_log(place, grid):
+    """The run's own figures must hold the grid's IIP2 at code 0, so that the grid is this run's."""
+    log = place / "command.log"
+    if not log.is_file():
+        raise CheckError(f"{log} is missing")
+    figures = bench.parse_figures(log.read_text())
+    if "iip2_untrimmed_dbm" not in figures:
+        raise CheckError(f"{log} holds no iip2_untrimmed_dbm; the trim run failed")
+    if abs(figures["iip2_untrimmed_dbm"] - grid.iip2_dbm[0, 0]) > 1e-3:
+        raise CheckError(f"{log} gives {figures['iip2_untrimmed_dbm']} dBm at code 0 and {grid.path} "
+                         f"{grid.iip2_dbm[0, 0]} dBm")
+
+
+# TRANSISTOR DECKS
+
+def header_values(path):
+    """vdd and range from a sample's header.spice; the last definition counts, as in ngspice."""
+    found = {}
+    for name, value in re.findall(r"(?im)^\.param\s+(vdd|range)\s*=\s*(\S+)", Path(path).read_text()):
+        found[name.lower()] = float(value)
+    if set(found) != {"vdd", "range"}:
+        raise CheckError(f"{path} does not set both vdd and range")
+    return found["vdd"], found["range"]
+
+
+def twotone_deck(header, cells, code_a, code_b, max_step=None):
+    """benches/twotone.sp on the sample's own header and cells, at its corner's vdd and range."""
+    vdd, range_value = header_values(header)
+    lines = TWOTONE.read_text().splitlines()
+    body, replaced = [], set()
+    for line in lines[1:]:
+        if line.startswith(".param vdd="):
+            line = f".param vdd={vdd:g} range={range_value:g} code_a={code_a} code_b={code_b}"
+            replaced.add("param")
+        elif line.startswith(".include ../circuits/"):
+            line = f".include {ROOT}/circuits/{line.split('/')[-1]}"
+            replaced.add("include")
+        elif line.startswith(".tran") and max_step is not None:
+            words = line.split()
+            if len(words) != 5:
+                raise CheckError(f"{TWOTONE}: '{line}' is not .tran step stop start max")
+            line = " ".join(words[:4] + [f"{max_step:g}"])
+            replaced.add("tran")
+        body.append(line)
+    if not {"param", "include"} <= replaced or max_step is not None and "tran" not in replaced:
+        raise CheckError(f"{TWOTONE} no longer has the lines that the check rewrites")
+    if "set num_threads=1" not in body or not any(line.startswith("write twotone.raw") for line in body):
+        raise CheckError(f"{TWOTONE} must set num_threads=1 and write twotone.raw")
+    return "\n".join([lines[0], f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}", *body]) + "\n"
+
+
+@dataclass
+class Job:
+    folder: Path     # run folder of this transistor run
+    deck: str
+    spiceinit: Path
+    inputs: tuple    # files whose contents the run depends on
+
+    def stamp(self):
+        digest = hashlib.sha256(self.deck.encode())
+        for path in self.inputs:
+            digest.update(Path(path).read_bytes())
+        return digest.hexdigest()
+
+
+def spiceinit(folder):
+    """signoff's start-up file of the output folder. Without ngbehavior=hsa ngspice reads the kit's sizes in metres."""
+    path = Path(folder) / "spice" / ".spiceinit"
+    if not path.is_file() or "ngbehavior=hsa" not in path.read_text():
+        raise CheckError(f"{path} is missing or does not set ngbehavior=hsa")
+    return path
+
+
+def run_job(job):
+    """Runs one deck unless the folder holds a finished run of exactly these inputs. Returns 'reused' or the seconds."""
+    stamp_path = job.folder / "inputs.sha256"
+    stamp = job.stamp()
+    if stamp_path.is_file() and stamp_path.read_text().strip() == stamp and (job.folder / "twotone.raw").is_file():
+        return "reused"
+    job.folder.mkdir(parents=True, exist_ok=True)
+    stamp_path.unlink(missing_ok=True)
+    (job.folder / "twotone.raw").unlink(missing_ok=True)
+    shutil.copyfile(job.spiceinit, job.folder / ".spiceinit")
+    start = time.perf_counter()
+    bench.run_deck(job.folder, "twotone", job.deck, timeout=TIMEOUT, strict=True)
+    if not (job.folder / "twotone.raw").is_file():
+        raise bench.SimulationError(f"ngspice wrote no twotone.raw in {job.folder}")
+    stamp_path.write_text(stamp + "\n")
+    return time.perf_counter() - start
+
+
+def state_name(code_a, code_b):
+    return f"code_{code_a}_{code_b}"
+
+
+# ONE TRIM FOLDER
+
+@dataclass
+class Chosen:
+    sample: int
+    place: Path      # the trim run folder of the sample
+    grid: Grid
+    runs: Path       # folder holding this sample's transistor runs
+
+    @property
+    def corner(self):
+        match = SAMPLE_FOLDER.match(self.place.name)
+        return f"{match['corner']}, range {float(match['range']):g}"
+
+
+def choose(folder, expected, count, out):
+    """The samples of one trim folder with the largest untrimmed IM2 on the model."""
+    places, grids = sample_folders(folder, expected), {}
+    for sample, place in places.items():
+        grids[sample] = read_grid(place / "grid.csv")
+        check_log(place, grids[sample])
+    picked = largest({sample: grid.im2[0, 0] for sample, grid in grids.items()}, count)
+    return [Chosen(sample, places[sample], grids[sample], Path(out) / Path(folder).name / places[sample].name)
+            for sample in picked]
+
+
+def jobs_of(folder, chosen, repeat_step):
+    init = spiceinit(folder)
+    jobs = []
+    for one in chosen:
+        header, cells = one.place / "header.spice", one.place / "cells.spice"
+        for path in (header, cells):
+            if not path.is_file():
+                raise CheckError(f"{path} is missing")
+        for code_a, code_b in STATES:
+            jobs.append(Job(one.runs / state_name(code_a, code_b), twotone_deck(header, cells, code_a, code_b),
+                            init, (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")))
+    if repeat_step:
+        one = chosen[0]
+        header, cells = one.place / "header.spice", one.place / "cells.spice"
+        jobs.append(Job(one.runs / repeat_name(repeat_step), twotone_deck(header, cells, 0, 0, repeat_step), init,
+                        (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")))
+    return jobs
+
+
+def repeat_name(step):
+    return f"code_0_0_max_step_{step * 1e12:g}p"
+
+
+@dataclass
+class Transistor:
+    im2: complex
+    iip2_dbm: float
+    offset_mv: float
+    floor: float          # median IF amplitude between products, volts
+    between: np.ndarray   # IF phasors at those places
+
+
+def read_transistor(folder):
+    path = Path(folder) / "twotone.raw"
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    run = read_run(path, LO, RF1, RF2, SETTLE)
+    plot = rawfile.last(path, "transient")
+    common = _common_period(RF1 - LO, RF2 - LO)
+    start, stop = window(plot["time"], SETTLE, 2 * common)
+    spacing = 1.0 / common
+    places = (np.arange(int(3 * (RF2 - LO) / spacing)) + 0.5) * spacing
+    between = np.array([phasor(plot["time"], plot["vif"], frequency, start, stop) for frequency in places])
+    return Transistor(run.im2, run.iip2_dbm(), float(mean(plot["time"], plot["vif"], start, stop)) * 1e3, run.floor, between)
+
+
+def step_floor(first, second):
+    """Median amplitude between products of the difference of two runs. Settling that both runs share
+    cancels in it, as it does in the IM2 per code."""
+    return float(np.median(np.abs(second.between - first.between)))
+
+
+# REPORT
+
+def degrees(value):
+    """Angle for printing, with a half turn always shown as +180.0."""
+    angle = wrap(value)
+    return 180.0 if round(angle, 1) <= -180.0 else angle
+
+
+def show(value):
+    return f"{abs(value) * 1e6:8.3f} uV {degrees(math.degrees(cmath.phase(value))):6.1f} deg"
+
+
+def show_ratio(db, deg, sign=""):
+    return f"{db:{sign}8.2f} dB {degrees(deg):{sign}6.1f} deg"
+
+
+def row(label, *cells):
+    return f"{label:34s}" + "".join(f"{cell:>24s}" for cell in cells)
+
+
+@dataclass
+class Result:
+    folder: str
+    sample: int
+    pairs: dict       # pair: Agreement
+    floor_share: dict  # pair: numerical floor of the transistor step over the step
+
+
+def sample_report(folder, one):
+    runs = {state: read_transistor(one.runs / state_name(*state)) for state in STATES}
+    transistor = Phasors.from_states({state: run.im2 for state, run in runs.items()})
+    model = Phasors.from_states(one.grid.im2)
+    pairs = {pair: agreement(model, transistor, pair) for pair in "ab"}
+    floors = {state: run.floor for state, run in runs.items()}
+    differences = {"a": step_floor(runs[0, 0], runs[1, 0]), "b": step_floor(runs[0, 0], runs[0, 1])}
+    share = {"a": differences["a"] / abs(transistor.step_a), "b": differences["b"] / abs(transistor.step_b)}
+    line_a, off_a = line_step({code: one.grid.im2[code, 0] for code in CODES})
+    line_b, off_b = line_step({code: one.grid.im2[0, code] for code in CODES})
+
+    lines = [f"-- sample {one.sample}: model {one.grid.path}, transistors {one.runs}/code_{{0_0,1_0,0_1}}",
+             row("", "transistors", "model", "model - transistors"),
+             row("IM2 at (0, 0)", show(transistor.untrimmed), show(model.untrimmed)),
+             row("IM2 per code, pair A", show(transistor.step_a), show(model.step_a)),
+             row("IM2 per code, pair B", show(transistor.step_b), show(model.step_b))]
+    for pair in "ab":
+        result = pairs[pair]
+        lines.append(row(f"IM2 (0, 0) over pair {pair.upper()} per code", show_ratio(result.transistor_db, result.transistor_deg),
+                         show_ratio(result.model_db, result.model_deg), show_ratio(result.error_db, result.error_deg, "+"))
+                     + ("  within" if result.within else "  outside"))
+    lines += [row("IIP2 at (0, 0)", f"{runs[0, 0].iip2_dbm:.2f} dBm", f"{one.grid.iip2_dbm[0, 0]:.2f} dBm"),
+              row("IIP2 at (1, 0) and (0, 1)", f"{runs[1, 0].iip2_dbm:.2f}, {runs[0, 1].iip2_dbm:.2f} dBm",
+                  f"{one.grid.iip2_dbm[1, 0]:.2f}, {one.grid.iip2_dbm[0, 1]:.2f} dBm"),
+              row("IF offset at (0, 0)", f"{runs[0, 0].offset_mv:.3f} mV", f"{one.grid.offset_mv[0, 0]:.3f} mV"),
+              f"transistor floor (median between products): {', '.join(f'{floors[state] * 1e6:.4f}' for state in STATES)} uV "
+              f"at (0, 0), (1, 0), (0, 1); of the difference of two runs {differences['a'] * 1e6:.4f} uV (A) and "
+              f"{differences['b'] * 1e6:.4f} uV (B), {share['a']:.3f} and {share['b']:.3f} of the step",
+              f"model line through codes -4 to +3 without 0: pair A {show(line_a).strip()} per code, code 0 "
+              f"{off_a:.2f} steps off it; pair B {show(line_b).strip()} per code, code 0 {off_b:.2f} steps off it"]
+    for pair, slope in (("a", line_a), ("b", line_b)):
+        on_line = Phasors(model.untrimmed, slope, slope).ratio(pair)
+        error_db, error_deg = polar(on_line / transistor.ratio(pair))
+        lines.append(f"  ratio on the model's line, pair {pair.upper()}: {show_ratio(*polar(on_line)).strip()}, "
+                     f"{show_ratio(error_db, error_deg, '+').strip()} against the transistors, "
+                     + ("within" if inside(error_db, error_deg) else "outside"))
+    return Result(folder, one.sample, pairs, share), lines
+
+
+def repeat_report(chosen, step):
+    one = chosen[0]
+    base = read_transistor(one.runs / state_name(0, 0))
+    finer = read_transistor(one.runs / repeat_name(step))
+    difference = finer.im2 - base.im2
+    return [f"numerics: sample {one.sample} at (0, 0) again with a {step * 1e12:g} ps largest step "
+            f"({one.runs / repeat_name(step)}): IM2 {show(finer.im2).strip()}, {abs(difference) * 1e6:.4f} uV from the 20 ps run, "
+            f"floor {finer.floor * 1e6:.4f} uV, floor of the difference {step_floor(base, finer) * 1e6:.4f} uV"]
+
+
+def summary(results):
+    samples = sum(all(result.pairs[pair].within for pair in "ab") for result in results)
+    ratios = [(result, pair) for result in results for pair in "ab"]
+    agreed = sum(result.pairs[pair].within for result, pair in ratios)
+    lines = [f"== summary: the ratio of the untrimmed IM2 to the IM2 per code, within {BAND_DB:g} dB and {BAND_DEG:g} deg",
+             f"samples with both ratios within: {samples} of {len(results)}",
+             f"ratios within: {agreed} of {len(ratios)} "
+             f"(pair A {sum(result.pairs['a'].within for result in results)}, pair B {sum(result.pairs['b'].within for result in results)})",
+             f"{'folder':24s} {'sample':>6s} {'pair':>4s} {'transistor ratio':>20s} {'model ratio':>20s} {'difference':>20s} {'floor/step':>10s}"]
+    for result, pair in ratios:
+        item = result.pairs[pair]
+        lines.append(f"{result.folder:24s} {result.sample:6d} {pair.upper():>4s} "
+                     f"{show_ratio(item.transistor_db, item.transistor_deg):>20s} {show_ratio(item.model_db, item.model_deg):>20s} "
+                     f"{show_ratio(item.error_db, item.error_deg, '+'):>20s} {result.floor_share[pair]:10.3f}"
+                     f"  {'within' if item.within else 'outside'}")
+    return lines
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="--out folders of `signoff sim ... trim --at search=2`")
+    parser.add_argument("--out", default="build/model_im2", help="folder of the transistor runs")
+    parser.add_argument("--jobs", type=int, default=2, help="transistor runs at once")
+    parser.add_argument("--samples", type=int, default=20, help="samples that each folder must hold")
+    parser.add_argument("--choose", type=int, default=CHOSEN, help="samples per folder with the largest untrimmed IM2")
+    parser.add_argument("--repeat-step", type=float, default=0.0,
+                        help="also run the first chosen sample of each folder at (0, 0) with this largest time step (s)")
+    args = parser.parse_args(argv)
+    try:
+        chosen = {folder: choose(folder, args.samples, args.choose, args.out) for folder in args.folders}
+        jobs = [job for folder in args.folders for job in jobs_of(folder, chosen[folder], args.repeat_step)]
+    except (CheckError, OSError) as error:
+        return bench.fail("model_im2", error)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [(job, pool.submit(run_job, job)) for job in jobs]
+    failed = []
+    print(f"transistor runs, {max(1, args.jobs)} at once:")
+    for job, future in futures:
+        try:
+            outcome = future.result()
+        except (bench.SimulationError, OSError) as error:
+            failed.append(f"{job.folder}: {error}")
+            continue
+        print(f"  {job.folder}: " + ("reused, its inputs unchanged" if outcome == "reused" else f"ran in {outcome:.0f} s"))
+
+    results, broken = [], list(failed)
+    for folder in args.folders:
+        print(f"\n== {folder} ({chosen[folder][0].corner}): samples {', '.join(str(one.sample) for one in chosen[folder])} "
+              f"of {args.samples}, the largest untrimmed |IM2| on the model first")
+        for one in chosen[folder]:
+            try:
+                result, lines = sample_report(Path(folder).name, one)
+            except (CheckError, MeasureError, rawfile.RawError, KeyError, OSError) as error:
+                broken.append(f"sample {one.sample} of {folder}: {error}")
+                continue
+            results.append(result)
+            print("\n".join(lines))
+        if args.repeat_step:
+            try:
+                print("\n".join(repeat_report(chosen[folder], args.repeat_step)))
+            except (CheckError, MeasureError, rawfile.RawError, KeyError, OSError) as error:
+                broken.append(f"numerics repeat of {folder}: {error}")
+    if results:
+        print()
+        print("\n".join(summary(results)))
+    if broken:
+        return bench.fail("model_im2", "no comparison for " + "; ".join(broken))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -123,6 +123,10 @@ Other targets, each of which writes its record into runs/:
 | `make crossings` | conv, startup and loop at the four crossings of benches/crossings.toml, and the LO at 0.2 and 0.5 V peak |
 | `make variants` | late IREF, late LO and LO absent |
 | `make layout-picture` | doc/tansy_core_layout.png from the built GDS |
+| `make model CORNER=ss RANGE=hi` | the model's gain, IIP3 and untrimmed IIP2 with their quasi-static reading for 20 samples (tt, ss for slow_cold or ff for fast_hot), and the time of extraction, of one model two-tone and of one transistor two-tone |
+| `make iip2-trim` | all 64 code pairs of 20 samples on the model at tt and slow_cold in both ranges, IIP2 before and after, and how linear each pair's IM2 is over its codes |
+| `make model-im2` | transistor two-tones on the three samples of largest untrimmed IM2 in each range at tt and slow_cold, against the model |
+| `make im2-groups` | each sample's untrimmed IM2 split by offset group on the model, each group's sensitivity and sigma, and three levers weighed |
 
 ## Tools
 
@@ -212,6 +216,51 @@ Active Mixers for Fast and Accurate Estimation (Section III), and the reference 
 converted from the signal and image sidebands of the first LO harmonic. The figure is an estimate from
 .noise, because ngspice has no periodic noise analysis, and .noise runs at the IF, so it cannot see
 the loss of D1 and D2 at 434 MHz, which the design review puts at 0.1 to 0.2 dB at hi.
+
+### Real-number model
+
+The model in model/ is real-number SystemVerilog, one module a file, run by Verilator (the build in
+build/model) or by Icarus Verilog, which gives the same node voltages about 300 times slower. It reads
+only its tables. D1, D2, IFP and IFN are its states:
+
+    c_d1  dv_d1/dt  = iAP(LOAP, v_d1, v_ifp) + iAN(LOAN, v_d1, v_ifn) - i1(vrf, v_d1, v_d2)
+    c_d2  dv_d2/dt  = iBP(LOBP, v_d2, v_ifn) + iBN(LOBN, v_d2, v_ifp) - i2(vrf, v_d1, v_d2)
+    c_ifp dv_ifp/dt = iLP(v_ifp) - iAP - iBN
+    c_ifn dv_ifn/dt = iLN(v_ifn) - iAN - iBP
+
+integrated by Heun's method at 256 steps per LO period. i1 and i2 are polynomials of seventh order in
+the differential RF voltage at the pins, whose coefficients (the gm, gm2 and gm3 of equations 24 and 28
+of Noise and Nonlinearity Modeling of Active Mixers for Fast and Accurate Estimation, Section IV) are
+tabulated against the two drain levels. The switch and load currents are tables too. Every table is
+read through Catmull-Rom cubics and clamped at its ends, and a run that leaves a table stops the bench.
+
+measure/extract.py makes the tables at the bench's own corner and mismatch sample, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+- The core and the load are instantiated alone, in tansy_mixer's order, so the kit draws the same
+  mismatch for them as in a whole-IP run (checked to nine digits on a sample). D1, D2, the four gates
+  and the IF nodes are held by sources and the tail's pass-gate node by its operating point.
+- DC sweeps give the transconductor's drain currents against the RF voltage and both drain levels (all
+  switches off), each switch's current against its gate, its drain node and its IF node, and each
+  load's current. The IF dimension of a switch table is fitted with a fifth-order polynomial and
+  resampled, because the IF swing crosses its grid lines and a cubic through the raw points made
+  intermodulation of its own (doc/design_notes.rst).
+- AC solves give the capacitance of D1 and D2 at 433.92 MHz and of IFP and IFN at 2 MHz, with the
+  bench's 1 pF and tansy_mixer's own IF wire estimates.
+- A transient of the whole IP, with the trim pins stepped through the codes asked for, gives one LO
+  period of the four gates for each code, averaged over seven periods after each step has settled.
+
+The model's two-tone (433.92 and 434.32 MHz, -30 dBm available per tone) is read by
+measure/conversion.py, the script that reads transistor runs. measure/quasistatic.py reads the same
+tables the classic way, with D1 and D2 solved at DC in each frozen LO state and the coefficients
+weighted over the period by equations 19 to 21 and 26 to 27. It prints qs_ figures beside the model's,
+and the number of LO states in which no DC state exists inside the tables, which is where the crossing
+forces the quasi-static reading off the circuit.
+
+The trim bench (measure/trim.py) extracts the gates at codes -4, 0 and +3 of each pair, takes each
+pair's IM2 per code from the chord between -4 and +3, picks the code pair whose linear prediction leaves
+the least IM2, and confirms it with a driver transient at that joint code and a model run on its gates,
+searching again when the confirmed IIP2 falls more than 3 dB short of the prediction.
 
 ### Layout
 
