@@ -18,7 +18,7 @@ corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),
 MODEL_COLUMNS := gain_db,iip3_dbm,iip2_dbm,qs_gain_db,qs_iip3_dbm,qs_iip2_dbm,qs_unsolved,extract_s,model_s
 
 .PHONY: all venv layout core layout-picture typ corners noise lowave lodrv-duty trim-reach twotone im2 crossings variants \
-	model iip2-trim test check clean
+	model iip2-trim model-im2 im2-groups test check clean
 
 all: check
 
@@ -138,6 +138,27 @@ iip2-trim: venv layout model-bin
 	done; done
 	$(PYTHON) -m measure.trim_record build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
 		build/iip2_trim_slow_cold_0 | tee runs/iip2_trim.txt
+
+# The three samples of largest untrimmed IM2 of each iip2-trim record, on transistors at codes (0, 0),
+# (1, 0) and (0, 1), against the model
+model-im2: venv model-bin
+	mkdir -p runs
+	$(PYTHON) -m measure.model_im2 build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
+		build/iip2_trim_slow_cold_0 --jobs 8 | tee runs/model_im2.txt
+
+# Reads the records of make iip2-trim; the nominal tables come from the model bench without mismatch.
+# slow_cold in lo is left out, because most of its group swaps leave the switch tables' IF grid.
+im2-groups: venv layout model-bin
+	mkdir -p runs
+	for case in tt_1 tt_0 slow_cold_1; do corner=$${case%_*}; range=$${case##*_}; \
+		$(SIGNOFF) sim -j 1 --out build/im2_groups_nominal_$$case $(CONFIG) model --corner $$corner \
+			--at range=$$range --at compare=0 > build/im2_groups_nominal_$$case.log || true; \
+	done
+	rm -rf build/im2_groups_work
+	$(PYTHON) -m measure.im2_groups --work build/im2_groups_work --jobs 3 \
+		--case build/im2_groups_nominal_tt_1 build/iip2_trim_tt_1 \
+		--case build/im2_groups_nominal_tt_0 build/iip2_trim_tt_0 \
+		--case build/im2_groups_nominal_slow_cold_1 build/iip2_trim_slow_cold_1 | tee runs/im2_groups.txt
 
 # TESTS AND SIGN-OFF
 test: venv model-bin

@@ -258,3 +258,66 @@ covering test or run is in the project today.
      - CI time recorded again in the README.
      - .ci/run time
      - yes
+
+Third-stage plan
+----------------
+
+The third-stage plan was read once more against the circuits and the recorded runs of the second
+stage. The model and the trim search of this stage are the instruments for these findings. The trim
+itself is sized in the next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 24 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R4-1
+     - The trim's reach falls short of 3.5 sigma of a 60 uV untrimmed IM2, and a skew large enough to reach
+       it lowers a crossing as far as headroom allows.
+     - serious
+     - The untrimmed IM2 is reduced first and the reach sized from the reduced sigma, at the short side
+       (codes +3, +3). A trim that never lowers a crossing below code 0's is preferred. Headroom held at
+       the extreme codes.
+     - rows headroom_codes_low and headroom_codes_high; ``make im2-groups`` (runs/im2_groups.txt) weighs
+       the levers; rows iip2_trim_hi and iip2_trim_lo
+     - REACH_STATUS
+   * - R4-2
+     - A DC state frozen at the crossing's gate levels forces the tail through two nearly off switches and
+       puts M1 under 0.1 V, a state the circuit never visits, and it counts in full in the IM2.
+     - serious
+     - D1 and D2 are states of the model, integrated on their capacitance from AC solves between DC tables
+       of small blocks with the drain nodes free. The quasi-static reading of the same tables is printed
+       beside the model with the number of LO states that have no DC solution inside the tables.
+     - model bench (model_gain_hi, model_gain_lo, qs_ figures); runs/model_im2.txt
+     - yes
+   * - R4-3
+     - A 3 dB band on the model's IM2 and on its change per code lets their ratio lie between 0.5 and 2, so
+       the chosen code can leave a sample at +37 to +43 dBm on transistors while the model prints +53 dBm.
+     - serious
+     - The model is accepted on that ratio within 1.2 dB and 8 degrees, on the three samples of largest
+       untrimmed IM2 in each range at tt and slow_cold. A trim row counts as met only where a transistor
+       two-tone at the chosen codes also reaches +50 dBm.
+     - ``make model-im2`` (runs/model_im2.txt)
+     - RATIO_STATUS
+   * - R4-4
+     - The pairs share the starve lines, so one pair's code moves the other's edges, and a model built from
+       each pair alone misses the joint code.
+     - serious
+     - The trim bench confirms the chosen code pair with a driver transient at that joint code and a model
+       run on its gates, and searches again when the confirmed IIP2 falls more than 3 dB short. The
+       decoupling of the starve lines and lowave's cross-shift figure are part of sizing the trim.
+     - trim bench (searches, iip2_predicted_dbm beside iip2_trimmed_dbm)
+     - yes for the confirmation, no for the cross-shift figure
+   * - R4-5
+     - 120 trim runs of a settled 16-code capture would take CI to 56 to 74 minutes.
+     - serious
+     - The trim bench captures only codes -4, 0 and +3 of each pair and the chosen joint code, from small-
+       block tables. ``make iip2-trim`` records how linear each pair's IM2 is over all eight codes. One
+       trim run and the clean-clone CI are timed.
+     - .ci/run time in the README; runs/iip2_trim.txt
+     - yes

@@ -9,11 +9,11 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from . import bench, extract, model, rawfile
-from .model_tables import (TableError, read_gates, read_gm, read_load, read_switch, write_gates, write_gm, write_load,
-                           write_nodes, write_switch)
+from .model_tables import (TableError, read_gates, read_gm, read_load, read_nodes, read_switch, write_gates, write_gm,
+                           write_load, write_nodes, write_switch)
 from .spectrum import MeasureError
 from .trim import model_point
 
@@ -52,6 +52,10 @@ IF_RAISE = {("tt", 1): 0.06, ("tt", 0): 0.02, ("slow_cold", 1): 0.04}
 DRAIN_RAISE = 0.10
 LOAD_OFFSET = 0.5  # share of the load mismatch left at four times the area
 REQUIRED_RATIO = 3.5
+SMALL_OFFSET_MV = 1e-3
+# The headroom row leaves 54 mV at slow_cold hi (least Vds of M1 0.154 V against 0.1 V), so a lever
+# that lowers the model's least D1 by more than that is set aside from the recommendation.
+HEADROOM_MARGIN = 0.054
 
 
 class GroupError(ValueError):
@@ -174,6 +178,17 @@ def drain_raise(gm, volts):
     return replace(gm, vd1=gm.vd1 - volts, vd2=gm.vd2 - volts)
 
 
+def drain_frozen(gm, level_1, level_2):
+    """The transconductor's currents held at their values at the given D1 and D2 levels over the whole
+    grid, the limit of a channel so long that the drain levels no longer matter."""
+    frozen = []
+    for currents in (gm.i1, gm.i2):
+        held = [RectBivariateSpline(gm.vd1, gm.vd2, currents[:, :, power])(level_1, level_2)[0, 0]
+                for power in range(currents.shape[2])]
+        frozen.append(np.broadcast_to(np.array(held), currents.shape).copy())
+    return replace(gm, i1=frozen[0], i2=frozen[1])
+
+
 def load_offsets_scaled(sample, nominal, share):
     """The sample's load with its difference from the nominal load scaled by share, on the sample's grid."""
     ip = CubicSpline(nominal.v, nominal.ip)(sample.v)
@@ -244,7 +259,7 @@ def grid_point(run, codes):
 # MODEL JOBS
 # A job names the table files and gate waveforms of one model run. Each entry is a path to an existing
 # file or a table or Gates object that the worker writes first. The worker's folder is removed after a
-# good run, because a full report makes about a thousand of them.
+# good run, because a report makes about 500 of them for each case.
 
 @dataclass
 class Job:
@@ -342,8 +357,13 @@ def phrase(value):
 
 
 def per_offset(im2, offset_mv):
-    """|IM2| in uV per mV of IF offset that the same change makes."""
-    return abs(im2) * 1e6 / abs(offset_mv) if offset_mv else math.inf
+    """|IM2| in uV per mV of IF offset that the same change makes, or None where the change makes almost
+    no offset."""
+    return abs(im2) * 1e6 / abs(offset_mv) if abs(offset_mv) > SMALL_OFFSET_MV else None
+
+
+def ratio_text(value, width=8):
+    return f"{'-':>{width}s}" if value is None else f"{value:{width}.2f}"
 
 
 # ONE CASE: A CORNER AND RANGE
@@ -407,6 +427,10 @@ def levers(case):
     def drain(circuit, codes):
         return {"gm": drain_raise(read_gm(circuit.tables / "gm.tab"), DRAIN_RAISE)}
 
+    def frozen(circuit, codes):
+        levels = read_nodes(circuit.tables / "nodes.tab")
+        return {"gm": drain_frozen(read_gm(circuit.tables / "gm.tab"), levels["v_d1"], levels["v_d2"])}
+
     found = {"none": (none, "as drawn"),
              "a": (area, f"load resistors of four times the area: each sample's load mismatch scaled by {LOAD_OFFSET:g}")}
     for drop in GATE_DROPS:
@@ -418,6 +442,8 @@ def levers(case):
                                    "mV higher at the same load slope (about the most that the switch tables' IF grid "
                                    "holds)")
     found["c"] = (drain, f"gm table read {DRAIN_RAISE * 1e3:.0f} mV higher in D1 and D2 than the nodes")
+    found["c_frozen"] = (frozen, "gm table held at its values at the operating D1 and D2 (the sample's own nodes.tab) "
+                                 "over the whole grid, the limit of a long channel")
     return found
 
 
@@ -588,7 +614,7 @@ def sensitivities(case, results, lines, problems):
             lines.append(f"{label:46s}  not evaluated, a run failed")
             continue
         value, offset = per_unit(name, results[keys[0]], results[keys[1]], steps)
-        lines.append(f"{label:46s}  {polar(value)}   {offset:10.4f}               {per_offset(value, offset):8.2f}")
+        lines.append(f"{label:46s}  {polar(value)}   {offset:10.4f}               {ratio_text(per_offset(value, offset))}")
 
 
 def spreads(found, lines):
@@ -627,9 +653,9 @@ def weighing(case, results, lines, problems):
         lines.append(f"{'b_if':10s} not run at {case.title}, because the switch tables' IF grid holds no rise of the "
                      "IF level there")
     lines += ["", "lever       sigma   reach (uV)       reach/sigma      IF offset  change at  uV/mV  gain   IIP3   "
-              "IIP2 nom  least D1  least D2",
+              "IIP2 nom  least D1  least D2  mean reach",
               "            (uV)    median  least   median  least    sigma (mV) (3,3) (mV)         (dB)   (dBm)  "
-              "(dBm)     (V)       (V)"]
+              "(dBm)     (V)       (V)       (uV, deg)"]
     weighed = {}
     for lever in table:
         keys = [("sample", sample, lever, codes) for sample in samples for codes in ((0, 0), TRIMMED)]
@@ -646,13 +672,16 @@ def weighing(case, results, lines, problems):
         moves = np.array([trimmed[sample]["offset_mv"] - untrimmed[sample]["offset_mv"] for sample in samples])
         ratios = [per_offset(trimmed[sample]["im2"] - untrimmed[sample]["im2"], move)
                   for sample, move in zip(samples, moves)]
+        ratios = [value for value in ratios if value is not None]
+        reaches = [trimmed[sample]["im2"] - untrimmed[sample]["im2"] for sample in samples]
         nominal = results["figures", lever]
-        weighed[lever] = {**figures, **nominal}
+        weighed[lever] = {**figures, **nominal, "samples": len(samples)}
         lines.append(f"{lever:10s} {figures['sigma'] * 1e6:6.2f}  {figures['reach_median'] * 1e6:6.2f}  "
                      f"{figures['reach_least'] * 1e6:6.2f}   {figures['ratio_median']:6.3f}  "
                      f"{figures['ratio_least']:6.3f}   {np.std(offsets, ddof=1):8.3f}  {np.median(moves):9.3f}  "
-                     f"{np.median(ratios):6.1f}  {nominal['gain_db']:5.2f}  {nominal['iip3_dbm']:5.2f}  "
-                     f"{nominal['iip2_dbm']:7.2f}  {nominal['d1_min_v']:8.3f}  {nominal['d2_min_v']:8.3f}")
+                     f"{ratio_text(np.median(ratios) if ratios else None, 6)}  {nominal['gain_db']:5.2f}  "
+                     f"{nominal['iip3_dbm']:5.2f}  {nominal['iip2_dbm']:7.2f}  {nominal['d1_min_v']:8.3f}  "
+                     f"{nominal['d2_min_v']:8.3f}  {polar(np.mean(reaches))}")
 
     # sensitivities under each lever
     lines += ["", "Sensitivities on the nominal circuit with each lever (model, central differences as above).", "",
@@ -716,34 +745,84 @@ def short_name(lever):
         return f"the gate waveforms scaled so that their high level is {lever.split('_')[-1]} mV lower"
     return {"none": "as drawn", "a": "load resistors of four times the area",
             "b_if": "the IF level raised at the same load slope",
-            "c": f"M1 and M2 read {DRAIN_RAISE * 1e3:.0f} mV higher in D1 and D2"}[lever]
+            "c": f"M1 and M2 read {DRAIN_RAISE * 1e3:.0f} mV higher in D1 and D2",
+            "c_frozen": "M1 and M2 independent of D1 and D2"}[lever]
+
+
+def headroom_falls(cases):
+    """{lever: (largest fall of the model's least D1 against the circuit as drawn, case title)}."""
+    falls = {}
+    for title, weighed in cases.items():
+        for lever, figures in weighed.items():
+            fall = weighed["none"]["d1_min_v"] - figures["d1_min_v"]
+            if lever not in falls or fall > falls[lever][0]:
+                falls[lever] = (fall, title)
+    return falls
+
+
+def ahead(summary, lever):
+    """The cases at which a lever's median reach over sigma beats the circuit as drawn by more than the
+    sampling error of a sigma."""
+    found = []
+    for title, weighed in summary.items():
+        if lever in weighed:
+            spread = 1 / math.sqrt(2 * (weighed[lever]["samples"] - 1))
+            if weighed[lever]["ratio_median"] > (1 + spread) * weighed["none"]["ratio_median"]:
+                found.append(title)
+    return found
+
+
+def case_line(title, drawn, taken):
+    return (f"- {title}: {taken['ratio_median']:.3f} against {drawn['ratio_median']:.3f} as drawn, sigma "
+            f"{drawn['sigma'] * 1e6:.1f} to {taken['sigma'] * 1e6:.1f} uV, median reach "
+            f"{drawn['reach_median'] * 1e6:.2f} to {taken['reach_median'] * 1e6:.2f} uV, gain "
+            f"{taken['gain_db'] - drawn['gain_db']:+.2f} dB, IIP3 {taken['iip3_dbm'] - drawn['iip3_dbm']:+.2f} dB, "
+            f"least D1 {(taken['d1_min_v'] - drawn['d1_min_v']) * 1e3:+.0f} mV to {taken['d1_min_v']:.3f} V")
 
 
 def recommendation(summary):
+    """The lever for the next stage. The lever of best reach over sigma is taken, unless it costs more D1
+    than the headroom row leaves and a lever that keeps the headroom beats the circuit as drawn beyond the
+    sampling error at every case."""
     cases = {title: weighed for title, weighed in summary.items() if "none" in weighed}
+    lines = ["", "== Recommendation (model)"]
     try:
         choice, wins = best_lever(cases)
     except GroupError as error:
-        return ["", f"No recommendation, because {error}."]
-    lines = ["", "== Recommendation (model)",
-             f"Lever {choice} ({short_name(choice)}) has the largest median reach over sigma at {wins[choice]} of "
-             f"{len(cases)} cases:"]
-    for title, weighed in cases.items():
-        if choice not in weighed:
-            lines.append(f"- {title}: not weighed")
-            continue
-        drawn, taken = weighed["none"], weighed[choice]
-        lines.append(f"- {title}: {taken['ratio_median']:.3f} against {drawn['ratio_median']:.3f} as drawn, sigma "
-                     f"{drawn['sigma'] * 1e6:.1f} to {taken['sigma'] * 1e6:.1f} uV, median reach "
-                     f"{drawn['reach_median'] * 1e6:.2f} to {taken['reach_median'] * 1e6:.2f} uV, gain "
-                     f"{taken['gain_db'] - drawn['gain_db']:+.2f} dB, IIP3 {taken['iip3_dbm'] - drawn['iip3_dbm']:+.2f} "
-                     f"dB, least D1 {(taken['d1_min_v'] - drawn['d1_min_v']) * 1e3:+.0f} mV to "
-                     f"{taken['d1_min_v']:.3f} V")
-    least = min(weighed[choice]["ratio_median"] for weighed in cases.values() if choice in weighed)
-    lines += [f"With it the trim's reach at {TRIMMED} must still grow about {REQUIRED_RATIO / least:.0f} times to "
-              f"reach {REQUIRED_RATIO:g} sigma.",
-              f"We recommend that the next stage takes lever {choice}, with the D1 level that it leaves checked "
-              "against the headroom rows on transistors, because the model has no S1 node."]
+        return lines + [f"None, because {error}."]
+    falls = headroom_falls(cases)
+    lines.append(f"Lever {choice} ({short_name(choice)}) has the largest median reach over sigma at {wins[choice]} of "
+                 f"{len(cases)} cases:")
+    lines += [case_line(title, weighed["none"], weighed[choice]) for title, weighed in cases.items() if choice in weighed]
+    fall, where = falls[choice]
+    costly = fall > HEADROOM_MARGIN
+    taken = choice
+    if costly:
+        lines.append(f"It lowers the model's least D1 by {fall * 1e3:.0f} mV at {where}, more than the "
+                     f"{HEADROOM_MARGIN * 1e3:.0f} mV that the headroom row leaves at slow_cold hi.")
+        kept = {title: {lever: figures for lever, figures in weighed.items() if falls[lever][0] <= HEADROOM_MARGIN}
+                for title, weighed in cases.items()}
+        try:
+            second, _ = best_lever(kept)
+        except GroupError:
+            second = None
+        if second is not None:
+            beaten = ahead(kept, second)
+            lines.append(f"Of the levers that keep the headroom, {second} ({short_name(second)}) does best and "
+                         f"beats the circuit as drawn beyond the sampling error of sigma at {len(beaten)} of "
+                         f"{len(cases)} cases:")
+            lines += [case_line(title, weighed["none"], weighed[second]) for title, weighed in kept.items()
+                      if second in weighed]
+            if len(beaten) == len(cases):
+                taken, costly = second, False
+    least = min(weighed[taken]["ratio_median"] for weighed in cases.values() if taken in weighed)
+    lines.append(f"With lever {taken} the trim's reach at {TRIMMED} must still grow about {REQUIRED_RATIO / least:.0f} "
+                 f"times to reach {REQUIRED_RATIO:g} sigma.")
+    if costly:
+        lines.append(f"We recommend that the next stage takes lever {taken} and buys back the {fall * 1e3:.0f} mV of D1 "
+                     "that it costs, because no lever that keeps the headroom beats the circuit as drawn at every case.")
+    else:
+        lines.append(f"We recommend that the next stage takes lever {taken}.")
     return lines
 
 

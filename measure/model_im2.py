@@ -5,6 +5,7 @@ import cmath
 import csv
 import hashlib
 import math
+import os
 import re
 import shutil
 import sys
@@ -23,10 +24,10 @@ from .spectrum import MeasureError, _common_period, mean, phasor, window
 ROOT = Path(__file__).resolve().parent.parent
 TWOTONE = ROOT / "benches" / "twotone.sp"
 CODES = tuple(range(-4, 4))
-STATES = ((0, 0), (1, 0), (0, 1))
 CHOSEN = 3
 BAND_DB = 1.2
 BAND_DEG = 8.0
+RESOLVED = 10 ** (BAND_DB / 20) - 1  # numerical spread over the step that alone moves a ratio by the band
 TIMEOUT = 3600
 GRID_COLUMNS = ["code_a", "code_b", "im2_re_uv", "im2_im_uv", "iip2_dbm", "if_offset_mv"]
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+?)_range_(?P<range>[-\d.]+)(?:_.*)?_sample_(?P<sample>\d+)$")
@@ -55,18 +56,25 @@ def polar(value):
     return 20 * math.log10(abs(value)), wrap(math.degrees(cmath.phase(value)))
 
 
+def states(code=1):
+    """Code 0 and one code of each pair with the other pair at 0."""
+    if code == 0 or code not in CODES:
+        raise CheckError(f"the step must go to a code from -4 to +3 other than 0, not {code}")
+    return (0, 0), (code, 0), (0, code)
+
+
 @dataclass
 class Phasors:
     untrimmed: complex  # IM2 at codes (0, 0), volts
-    step_a: complex     # IM2(1, 0) - IM2(0, 0)
-    step_b: complex     # IM2(0, 1) - IM2(0, 0)
+    step_a: complex     # (IM2(N, 0) - IM2(0, 0)) / N
+    step_b: complex     # (IM2(0, N) - IM2(0, 0)) / N
 
     @classmethod
-    def from_states(cls, im2):
-        missing = [state for state in STATES if state not in im2]
+    def from_states(cls, im2, code=1):
+        missing = [state for state in states(code) if state not in im2]
         if missing:
             raise CheckError(f"no IM2 at codes {', '.join(map(str, missing))}")
-        return cls(im2[0, 0], im2[1, 0] - im2[0, 0], im2[0, 1] - im2[0, 0])
+        return cls(im2[0, 0], (im2[code, 0] - im2[0, 0]) / code, (im2[0, code] - im2[0, 0]) / code)
 
     def ratio(self, pair):
         step = self.step_a if pair == "a" else self.step_b
@@ -198,6 +206,22 @@ def header_values(path):
     return found["vdd"], found["range"]
 
 
+def seconds(word):
+    """A SPICE time such as 20p in seconds."""
+    match = re.fullmatch(r"(?i)([-+\d.e]+)(f|p|n|u|m)?s?", word)
+    if not match:
+        raise CheckError(f"'{word}' is not a time")
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}[match[2] and match[2].lower()]
+
+
+def deck_step():
+    """The largest time step that benches/twotone.sp sets on its .tran line."""
+    found = re.findall(r"(?m)^\.tran\s+\S+\s+\S+\s+\S+\s+(\S+)\s*$", TWOTONE.read_text())
+    if len(found) != 1:
+        raise CheckError(f"{TWOTONE} has no single .tran step stop start max line")
+    return seconds(found[0])
+
+
 def twotone_deck(header, cells, code_a, code_b, max_step=None):
     """benches/twotone.sp on the sample's own header and cells, at its corner's vdd and range."""
     vdd, range_value = header_values(header)
@@ -246,26 +270,65 @@ def spiceinit(folder):
     return path
 
 
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def claim(folder):
+    """Takes the run folder for this process. Two checks started on the same --out folder would otherwise
+    run the same deck in one folder at once, so a folder held by a live process is waited for."""
+    lock = folder / "running.pid"
+    waited = time.monotonic()
+    while True:
+        try:
+            with open(lock, "x") as stream:
+                stream.write(f"{os.getpid()}\n")
+            return lock
+        except FileExistsError:
+            text = lock.read_text().strip()
+            if text.isdigit() and not alive(int(text)):
+                lock.unlink(missing_ok=True)
+                continue
+            if time.monotonic() - waited > TIMEOUT:
+                raise bench.SimulationError(f"{folder} stayed held by process {text} for {TIMEOUT} s") from None
+            time.sleep(10)
+
+
 def run_job(job):
     """Runs one deck unless the folder holds a finished run of exactly these inputs. Returns 'reused' or the seconds."""
+    job.folder.mkdir(parents=True, exist_ok=True)
     stamp_path = job.folder / "inputs.sha256"
     stamp = job.stamp()
-    if stamp_path.is_file() and stamp_path.read_text().strip() == stamp and (job.folder / "twotone.raw").is_file():
-        return "reused"
-    job.folder.mkdir(parents=True, exist_ok=True)
-    stamp_path.unlink(missing_ok=True)
-    (job.folder / "twotone.raw").unlink(missing_ok=True)
-    shutil.copyfile(job.spiceinit, job.folder / ".spiceinit")
-    start = time.perf_counter()
-    bench.run_deck(job.folder, "twotone", job.deck, timeout=TIMEOUT, strict=True)
-    if not (job.folder / "twotone.raw").is_file():
-        raise bench.SimulationError(f"ngspice wrote no twotone.raw in {job.folder}")
-    stamp_path.write_text(stamp + "\n")
-    return time.perf_counter() - start
+    lock = claim(job.folder)
+    try:
+        if stamp_path.is_file() and stamp_path.read_text().strip() == stamp and (job.folder / "twotone.raw").is_file():
+            return "reused"
+        stamp_path.unlink(missing_ok=True)
+        (job.folder / "twotone.raw").unlink(missing_ok=True)
+        shutil.copyfile(job.spiceinit, job.folder / ".spiceinit")
+        start = time.perf_counter()
+        bench.run_deck(job.folder, "twotone", job.deck, timeout=TIMEOUT, strict=True)
+        if not (job.folder / "twotone.raw").is_file():
+            raise bench.SimulationError(f"ngspice wrote no twotone.raw in {job.folder}")
+        stamp_path.write_text(stamp + "\n")
+        return time.perf_counter() - start
+    finally:
+        lock.unlink(missing_ok=True)
 
 
-def state_name(code_a, code_b):
-    return f"code_{code_a}_{code_b}"
+def state_name(state, step=None):
+    name = f"code_{state[0]}_{state[1]}"
+    return name if step is None else f"{name}_max_step_{step * 1e12:g}p"
+
+
+def runs_name(step=None, code=1):
+    return f"code_{{0_0,{code}_0,0_{code}}}" + ("" if step is None else f"_max_step_{step * 1e12:g}p")
 
 
 # ONE TRIM FOLDER
@@ -294,27 +357,22 @@ def choose(folder, expected, count, out):
             for sample in picked]
 
 
-def jobs_of(folder, chosen, repeat_step):
+def jobs_of(folder, chosen, step=None, repeat_step=None, code=1):
+    """The transistor runs of one trim folder. The repeats at a finer time step go first, as they run longest."""
     init = spiceinit(folder)
-    jobs = []
-    for one in chosen:
+    jobs, repeats = [], []
+    for number, one in enumerate(chosen):
         header, cells = one.place / "header.spice", one.place / "cells.spice"
         for path in (header, cells):
             if not path.is_file():
                 raise CheckError(f"{path} is missing")
-        for code_a, code_b in STATES:
-            jobs.append(Job(one.runs / state_name(code_a, code_b), twotone_deck(header, cells, code_a, code_b),
-                            init, (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")))
-    if repeat_step:
-        one = chosen[0]
-        header, cells = one.place / "header.spice", one.place / "cells.spice"
-        jobs.append(Job(one.runs / repeat_name(repeat_step), twotone_deck(header, cells, 0, 0, repeat_step), init,
-                        (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")))
-    return jobs
-
-
-def repeat_name(step):
-    return f"code_0_0_max_step_{step * 1e12:g}p"
+        inputs = (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")
+        for state in states(code):
+            jobs.append(Job(one.runs / state_name(state, step), twotone_deck(header, cells, *state, step), init, inputs))
+            if repeat_step and number == 0:
+                repeats.append(Job(one.runs / state_name(state, repeat_step),
+                                   twotone_deck(header, cells, *state, repeat_step), init, inputs))
+    return repeats + jobs
 
 
 @dataclass
@@ -340,9 +398,15 @@ def read_transistor(folder):
     return Transistor(run.im2, run.iip2_dbm(), float(mean(plot["time"], plot["vif"], start, stop)) * 1e3, run.floor, between)
 
 
+def read_states(one, step=None, code=1):
+    runs = {state: read_transistor(one.runs / state_name(state, step)) for state in states(code)}
+    return runs, Phasors.from_states({state: run.im2 for state, run in runs.items()}, code)
+
+
 def step_floor(first, second):
     """Median amplitude between products of the difference of two runs. Settling that both runs share
-    cancels in it, as it does in the IM2 per code."""
+    cancels in it. A numerical error that follows the signal lands on the products themselves, so this
+    is a lower bound of the error of an IM2 per code; the repeat at a finer time step gives the spread."""
     return float(np.median(np.abs(second.between - first.between)))
 
 
@@ -366,26 +430,28 @@ def row(label, *cells):
     return f"{label:34s}" + "".join(f"{cell:>24s}" for cell in cells)
 
 
+def verdict(within):
+    return "within" if within else "outside"
+
+
 @dataclass
 class Result:
     folder: str
     sample: int
     pairs: dict       # pair: Agreement
-    floor_share: dict  # pair: numerical floor of the transistor step over the step
+    steps: dict       # pair: transistor IM2 per code, volts
 
 
-def sample_report(folder, one):
-    runs = {state: read_transistor(one.runs / state_name(*state)) for state in STATES}
-    transistor = Phasors.from_states({state: run.im2 for state, run in runs.items()})
-    model = Phasors.from_states(one.grid.im2)
+def sample_report(folder, one, step=None, code=1):
+    runs, transistor = read_states(one, step, code)
+    model = Phasors.from_states(one.grid.im2, code)
     pairs = {pair: agreement(model, transistor, pair) for pair in "ab"}
     floors = {state: run.floor for state, run in runs.items()}
-    differences = {"a": step_floor(runs[0, 0], runs[1, 0]), "b": step_floor(runs[0, 0], runs[0, 1])}
-    share = {"a": differences["a"] / abs(transistor.step_a), "b": differences["b"] / abs(transistor.step_b)}
+    differences = {"a": step_floor(runs[0, 0], runs[code, 0]), "b": step_floor(runs[0, 0], runs[0, code])}
     line_a, off_a = line_step({code: one.grid.im2[code, 0] for code in CODES})
     line_b, off_b = line_step({code: one.grid.im2[0, code] for code in CODES})
 
-    lines = [f"-- sample {one.sample}: model {one.grid.path}, transistors {one.runs}/code_{{0_0,1_0,0_1}}",
+    lines = [f"-- sample {one.sample}: model {one.grid.path}, transistors {one.runs}/{runs_name(step, code)}",
              row("", "transistors", "model", "model - transistors"),
              row("IM2 at (0, 0)", show(transistor.untrimmed), show(model.untrimmed)),
              row("IM2 per code, pair A", show(transistor.step_a), show(model.step_a)),
@@ -394,36 +460,60 @@ def sample_report(folder, one):
         result = pairs[pair]
         lines.append(row(f"IM2 (0, 0) over pair {pair.upper()} per code", show_ratio(result.transistor_db, result.transistor_deg),
                          show_ratio(result.model_db, result.model_deg), show_ratio(result.error_db, result.error_deg, "+"))
-                     + ("  within" if result.within else "  outside"))
+                     + f"  {verdict(result.within)}")
     lines += [row("IIP2 at (0, 0)", f"{runs[0, 0].iip2_dbm:.2f} dBm", f"{one.grid.iip2_dbm[0, 0]:.2f} dBm"),
-              row("IIP2 at (1, 0) and (0, 1)", f"{runs[1, 0].iip2_dbm:.2f}, {runs[0, 1].iip2_dbm:.2f} dBm",
-                  f"{one.grid.iip2_dbm[1, 0]:.2f}, {one.grid.iip2_dbm[0, 1]:.2f} dBm"),
+              row(f"IIP2 at ({code}, 0) and (0, {code})", f"{runs[code, 0].iip2_dbm:.2f}, {runs[0, code].iip2_dbm:.2f} dBm",
+                  f"{one.grid.iip2_dbm[code, 0]:.2f}, {one.grid.iip2_dbm[0, code]:.2f} dBm"),
               row("IF offset at (0, 0)", f"{runs[0, 0].offset_mv:.3f} mV", f"{one.grid.offset_mv[0, 0]:.3f} mV"),
-              f"transistor floor (median between products): {', '.join(f'{floors[state] * 1e6:.4f}' for state in STATES)} uV "
-              f"at (0, 0), (1, 0), (0, 1); of the difference of two runs {differences['a'] * 1e6:.4f} uV (A) and "
-              f"{differences['b'] * 1e6:.4f} uV (B), {share['a']:.3f} and {share['b']:.3f} of the step",
+              f"transistor IF between products: {', '.join(f'{floors[state] * 1e6:.4f}' for state in states(code))} uV "
+              f"at (0, 0), ({code}, 0), (0, {code}), and in the difference of two runs {differences['a'] * 1e6:.4f} uV (A) and "
+              f"{differences['b'] * 1e6:.4f} uV (B)",
               f"model line through codes -4 to +3 without 0: pair A {show(line_a).strip()} per code, code 0 "
               f"{off_a:.2f} steps off it; pair B {show(line_b).strip()} per code, code 0 {off_b:.2f} steps off it"]
     for pair, slope in (("a", line_a), ("b", line_b)):
         on_line = Phasors(model.untrimmed, slope, slope).ratio(pair)
         error_db, error_deg = polar(on_line / transistor.ratio(pair))
         lines.append(f"  ratio on the model's line, pair {pair.upper()}: {show_ratio(*polar(on_line)).strip()}, "
-                     f"{show_ratio(error_db, error_deg, '+').strip()} against the transistors, "
-                     + ("within" if inside(error_db, error_deg) else "outside"))
-    return Result(folder, one.sample, pairs, share), lines
+                     f"{show_ratio(error_db, error_deg, '+').strip()} against the transistors, {verdict(inside(error_db, error_deg))}")
+    return Result(folder, one.sample, pairs, {"a": transistor.step_a, "b": transistor.step_b}), lines
 
 
-def repeat_report(chosen, step):
+def step_label(step):
+    return f"{(deck_step() if step is None else step) * 1e12:g} ps"
+
+
+def repeat_report(chosen, step, repeat_step, code=1):
+    """The first chosen sample again at a finer largest time step. Returns the lines and how far each pair's
+    IM2 per code moved (volts)."""
     one = chosen[0]
-    base = read_transistor(one.runs / state_name(0, 0))
-    finer = read_transistor(one.runs / repeat_name(step))
-    difference = finer.im2 - base.im2
-    return [f"numerics: sample {one.sample} at (0, 0) again with a {step * 1e12:g} ps largest step "
-            f"({one.runs / repeat_name(step)}): IM2 {show(finer.im2).strip()}, {abs(difference) * 1e6:.4f} uV from the 20 ps run, "
-            f"floor {finer.floor * 1e6:.4f} uV, floor of the difference {step_floor(base, finer) * 1e6:.4f} uV"]
+    coarse, before = read_states(one, step, code)
+    fine, after = read_states(one, repeat_step, code)
+    model = Phasors.from_states(one.grid.im2, code)
+    old, new = step_label(step), step_label(repeat_step)
+    spread = {"a": abs(after.step_a - before.step_a), "b": abs(after.step_b - before.step_b)}
+    lines = [f"numerics: sample {one.sample} again with a largest time step of {new} ({one.runs}/{runs_name(repeat_step, code)}) "
+             f"against {old}",
+             row("", old, new, f"{new} - {old}"),
+             row("IM2 at (0, 0)", show(before.untrimmed), show(after.untrimmed),
+                 f"{abs(after.untrimmed - before.untrimmed) * 1e6:.4f} uV"),
+             row("IM2 per code, pair A", show(before.step_a), show(after.step_a), f"{spread['a'] * 1e6:.4f} uV"),
+             row("IM2 per code, pair B", show(before.step_b), show(after.step_b), f"{spread['b'] * 1e6:.4f} uV")]
+    for pair in "ab":
+        lines.append(row(f"IM2 (0, 0) over pair {pair.upper()} per code", show_ratio(*polar(before.ratio(pair))),
+                         show_ratio(*polar(after.ratio(pair))), show_ratio(*polar(after.ratio(pair) / before.ratio(pair)), "+")))
+    for pair in "ab":
+        result = agreement(model, after, pair)
+        lines.append(f"  model against the {new} runs, pair {pair.upper()}: "
+                     f"{show_ratio(result.error_db, result.error_deg, '+').strip()}, {verdict(result.within)}")
+    lines.append(f"  IF between products in the difference of the {new} and {old} runs at (0, 0): "
+                 f"{step_floor(coarse[0, 0], fine[0, 0]) * 1e6:.4f} uV")
+    return lines, spread
 
 
-def summary(results):
+def summary(results, spreads):
+    """The count of agreeing samples and ratios, and each ratio with the numerical spread of its folder's
+    repeat over its own IM2 per code, where a repeat was run. The spread is the larger of the two pairs',
+    because it comes from the error of each run's IM2, which is no property of the pair."""
     samples = sum(all(result.pairs[pair].within for pair in "ab") for result in results)
     ratios = [(result, pair) for result in results for pair in "ab"]
     agreed = sum(result.pairs[pair].within for result, pair in ratios)
@@ -431,13 +521,22 @@ def summary(results):
              f"samples with both ratios within: {samples} of {len(results)}",
              f"ratios within: {agreed} of {len(ratios)} "
              f"(pair A {sum(result.pairs['a'].within for result in results)}, pair B {sum(result.pairs['b'].within for result in results)})",
-             f"{'folder':24s} {'sample':>6s} {'pair':>4s} {'transistor ratio':>20s} {'model ratio':>20s} {'difference':>20s} {'floor/step':>10s}"]
+             f"{'folder':24s} {'sample':>6s} {'pair':>4s} {'transistor ratio':>20s} {'model ratio':>20s} "
+             f"{'model - transistors':>20s} {'spread/step':>11s}"]
+    resolved = []
     for result, pair in ratios:
         item = result.pairs[pair]
+        share = max(spreads[result.folder].values()) / abs(result.steps[pair]) if result.folder in spreads else None
+        if share is not None and share <= RESOLVED:
+            resolved.append(item.within)
         lines.append(f"{result.folder:24s} {result.sample:6d} {pair.upper():>4s} "
                      f"{show_ratio(item.transistor_db, item.transistor_deg):>20s} {show_ratio(item.model_db, item.model_deg):>20s} "
-                     f"{show_ratio(item.error_db, item.error_deg, '+'):>20s} {result.floor_share[pair]:10.3f}"
-                     f"  {'within' if item.within else 'outside'}")
+                     f"{show_ratio(item.error_db, item.error_deg, '+'):>20s} {'-' if share is None else f'{share:.3f}':>11s}"
+                     f"  {verdict(item.within)}")
+    if len(spreads) < len({result.folder for result in results}):
+        lines.append("spread/step is '-' where no repeat at a finer time step was run, so the numerical spread there is not known")
+    lines.append(f"ratios whose transistor IM2 per code is resolved (spread at most {RESOLVED:.3f} of the step, which alone "
+                 f"moves a ratio by {BAND_DB:g} dB): {len(resolved)} of {len(ratios)}, of which {sum(resolved)} within")
     return lines
 
 
@@ -450,47 +549,59 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="transistor runs at once")
     parser.add_argument("--samples", type=int, default=20, help="samples that each folder must hold")
     parser.add_argument("--choose", type=int, default=CHOSEN, help="samples per folder with the largest untrimmed IM2")
-    parser.add_argument("--repeat-step", type=float, default=0.0,
-                        help="also run the first chosen sample of each folder at (0, 0) with this largest time step (s)")
+    parser.add_argument("--max-step", type=float, default=None,
+                        help="largest time step of the transistor runs (s), instead of the deck's own")
+    parser.add_argument("--repeat-step", type=float, default=None,
+                        help="also run the first chosen sample of each folder at this largest time step (s)")
+    parser.add_argument("--code", type=int, default=1,
+                        help="code that each pair steps to from 0; the IM2 per code is the change over it divided by it")
     args = parser.parse_args(argv)
     try:
+        if args.repeat_step is not None and args.repeat_step == (args.max_step or deck_step()):
+            raise CheckError("the repeat must use another time step than the runs it repeats")
+        states(args.code)
         chosen = {folder: choose(folder, args.samples, args.choose, args.out) for folder in args.folders}
-        jobs = [job for folder in args.folders for job in jobs_of(folder, chosen[folder], args.repeat_step)]
+        jobs = [job for folder in args.folders for job in jobs_of(folder, chosen[folder], args.max_step, args.repeat_step, args.code)]
     except (CheckError, OSError) as error:
         return bench.fail("model_im2", error)
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [(job, pool.submit(run_job, job)) for job in jobs]
-    failed = []
-    print(f"transistor runs, {max(1, args.jobs)} at once:")
+    broken = []
+    print(f"transistor runs, {max(1, args.jobs)} at once, largest time step {step_label(args.max_step)}, "
+          f"each pair stepped from code 0 to {args.code:+d}:")
     for job, future in futures:
         try:
             outcome = future.result()
         except (bench.SimulationError, OSError) as error:
-            failed.append(f"{job.folder}: {error}")
+            broken.append(f"{job.folder}: {error}")
             continue
         print(f"  {job.folder}: " + ("reused, its inputs unchanged" if outcome == "reused" else f"ran in {outcome:.0f} s"))
 
-    results, broken = [], list(failed)
+    results, spreads = [], {}
+    readable = (CheckError, MeasureError, rawfile.RawError, KeyError, OSError)
     for folder in args.folders:
+        name = Path(folder).name
         print(f"\n== {folder} ({chosen[folder][0].corner}): samples {', '.join(str(one.sample) for one in chosen[folder])} "
               f"of {args.samples}, the largest untrimmed |IM2| on the model first")
         for one in chosen[folder]:
             try:
-                result, lines = sample_report(Path(folder).name, one)
-            except (CheckError, MeasureError, rawfile.RawError, KeyError, OSError) as error:
+                result, lines = sample_report(name, one, args.max_step, args.code)
+            except readable as error:
                 broken.append(f"sample {one.sample} of {folder}: {error}")
                 continue
             results.append(result)
             print("\n".join(lines))
-        if args.repeat_step:
+        if args.repeat_step is not None:
             try:
-                print("\n".join(repeat_report(chosen[folder], args.repeat_step)))
-            except (CheckError, MeasureError, rawfile.RawError, KeyError, OSError) as error:
-                broken.append(f"numerics repeat of {folder}: {error}")
+                lines, spreads[name] = repeat_report(chosen[folder], args.max_step, args.repeat_step, args.code)
+            except readable as error:
+                broken.append(f"the repeat of {folder}: {error}")
+                continue
+            print("\n".join(lines))
     if results:
         print()
-        print("\n".join(summary(results)))
+        print("\n".join(summary(results, spreads)))
     if broken:
         return bench.fail("model_im2", "no comparison for " + "; ".join(broken))
     return 0

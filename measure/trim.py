@@ -105,7 +105,7 @@ def search(folder, settings, timing):
             place = folder / f"confirm_{searches}"
             place.mkdir(exist_ok=True)
             start = time.perf_counter()
-            extract.capture_gates(place, settings, [(0, 0), (code_a, code_b)], timing)
+            extract.capture_gates(place, settings, [(code_a, code_b)], timing)
             gates_a, gates_b = extract.gate_files(place, code_a, code_b, joint=True)
             point, _ = model_point(place, folder / "tables", gates_a, gates_b, "model")
             timing.add("confirm_s", start)

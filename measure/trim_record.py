@@ -36,13 +36,14 @@ def report(folder):
     found = collect(folder, "trim")
     lines = [f"== {folder}",
              "run                      IIP2 code 0  IIP2 best   codes    IF offset (mV)   step A (uV)  nonlin A  step B (uV)  nonlin B"]
-    untrimmed, trimmed, worst_nonlinear = [], [], 0.0
+    untrimmed, trimmed, worst = [], [], {"a": [], "b": []}
     for name in sorted(found, key=order):
         figures = found[name]
         shares = {}
         for pair in "ab":
             shares[pair] = nonlinearity(pair_im2(figures, pair))
-        worst_nonlinear = max(worst_nonlinear, shares["a"][0], shares["b"][0])
+        for pair in "ab":
+            worst[pair].append(shares[pair])
         untrimmed.append(figures["iip2_untrimmed_dbm"])
         trimmed.append(figures["iip2_trimmed_dbm"])
         lines.append(f"{name:24s} {figures['iip2_untrimmed_dbm']:8.2f}  {figures['iip2_trimmed_dbm']:8.2f}   "
@@ -51,7 +52,13 @@ def report(folder):
                      f"{shares['b'][1]:9.3f}  {shares['b'][0]:8.3f}")
     lines.append(f"worst IIP2 at code 0 {min(untrimmed):.2f} dBm, worst after the best code pair {min(trimmed):.2f} dBm, "
                  f"{sum(value >= 50 for value in trimmed)} of {len(trimmed)} samples at +50 dBm or more")
-    lines.append(f"largest distance of a code's IM2 from its pair's straight line: {worst_nonlinear:.3f} of one code's step")
+    for pair in "ab":
+        distances = np.array([share for share, _ in worst[pair]])
+        steps = np.array([step for _, step in worst[pair]])
+        lines.append(f"pair {pair.upper()}: step {steps.min():.3f} to {steps.max():.3f} uV per code (median {np.median(steps):.3f}); "
+                     f"largest distance of a code's IM2 from the pair's straight line {distances.min():.2f} to {distances.max():.2f} "
+                     f"of one step (median {np.median(distances):.2f}), so the IM2 per code is "
+                     + ("linear within half a step" if distances.max() <= 0.5 else "not linear within half a step"))
     return "\n".join(lines)
 
 

@@ -135,6 +135,19 @@ def test_halved_load_offset():
     assert np.allclose(halved.v, sample.v)
 
 
+def test_frozen_drain_levels():
+    levels = np.linspace(0.05, 1.25, 13)
+    slope = np.array([1e-5, 2e-4, 0.0])
+    currents = np.array([[[1e-4, 5e-4, 2e-5] + slope * (d1 + 0.5 * d2) for d2 in levels] for d1 in levels])
+    gm = GmTable(levels, levels, currents, -currents)
+    frozen = im2_groups.drain_frozen(gm, 0.75, 0.70)
+    expected = np.array([1e-4, 5e-4, 2e-5]) + slope * (0.75 + 0.35)
+    assert np.allclose(frozen.i1, expected, rtol=1e-9, atol=1e-15)
+    assert np.allclose(frozen.i2, -expected, rtol=1e-9, atol=1e-15)
+
+
+# LEVERS
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_best_lever_in_both_orders(reverse):
     def case(**ratios):
@@ -155,3 +168,27 @@ def test_best_lever_tie_goes_to_the_larger_mean(reverse):
              ("tt lo", {"none": {"ratio_median": 0.03}, "a": {"ratio_median": 0.05}, "c": {"ratio_median": 0.11}})]
     choice, _ = im2_groups.best_lever(dict(reversed(items) if reverse else items))
     assert choice == "a"
+
+
+def figures(ratio, d1):
+    return {"ratio_median": ratio, "sigma": 80e-6, "reach_median": ratio * 80e-6, "gain_db": 12.6, "iip3_dbm": -2.9,
+            "d1_min_v": d1, "samples": 20}
+
+
+def test_a_lever_that_keeps_the_headroom_and_beats_the_circuit_is_taken():
+    summary = {"tt hi": {"none": figures(0.046, 0.569), "b_gate_250": figures(0.086, 0.372),
+                         "b_if": figures(0.060, 0.571), "a": figures(0.053, 0.569)},
+               "tt lo": {"none": figures(0.020, 0.752), "b_gate_250": figures(0.160, 0.549),
+                         "b_if": figures(0.030, 0.753), "a": figures(0.020, 0.752)}}
+    lines = im2_groups.recommendation(summary)
+    assert any(line.startswith("Lever b_gate_250") for line in lines)
+    assert lines[-1] == "We recommend that the next stage takes lever b_if."
+
+
+def test_a_costly_lever_is_taken_when_nothing_else_pays():
+    summary = {"tt hi": {"none": figures(0.046, 0.569), "b_gate_250": figures(0.086, 0.372),
+                         "b_if": figures(0.058, 0.571)},
+               "tt lo": {"none": figures(0.022, 0.752), "b_gate_250": figures(0.164, 0.549),
+                         "b_if": figures(0.017, 0.753)}}
+    lines = im2_groups.recommendation(summary)
+    assert lines[-1].startswith("We recommend that the next stage takes lever b_gate_250 and buys back the 203 mV")

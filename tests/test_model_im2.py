@@ -54,6 +54,10 @@ def test_steps_from_states():
         Phasors.from_states({(0, 0): 1, (1, 0): 2})
     with pytest.raises(CheckError):
         Phasors(1, 0, 1).ratio("a")
+    wide = Phasors.from_states({(0, 0): 3 + 1j, (-4, 0): -1 + 1j, (0, -4): 3 + 9j}, -4)
+    assert wide.step_a == 1 and wide.step_b == -2j
+    with pytest.raises(CheckError):
+        model_im2.states(0)
 
 
 @pytest.mark.parametrize("given, wrapped", [(190, -170), (-190, 170), (180, 180), (-180, 180), (540, 180),
@@ -158,6 +162,14 @@ def test_deck_takes_the_sample_header(tmp_path):
         model_im2.twotone_deck(place / "header.spice", place / "cells.spice", 0, 0)
 
 
+def test_time_steps():
+    assert model_im2.seconds("20p") == pytest.approx(20e-12)
+    assert model_im2.seconds("5.35u") == pytest.approx(5.35e-6)
+    assert model_im2.deck_step() == pytest.approx(20e-12)
+    with pytest.raises(CheckError):
+        model_im2.seconds("20 ps")
+
+
 # WHOLE CHECK ON SYNTHETIC RUNS
 
 def write_run(folder, im2):
@@ -173,19 +185,41 @@ def test_whole_check_on_finished_runs(tmp_path, capsys):
     trim = trim_folder(tmp_path / "trim", 4)
     chosen = model_im2.choose(trim, 4, 3, tmp_path / "runs")
     assert [one.sample for one in chosen] == [4, 3, 2]
-    for job in model_im2.jobs_of(trim, chosen, 0):
+    for job in model_im2.jobs_of(trim, chosen, None, 10e-12):
         one = next(one for one in chosen if job.folder.parent == one.runs)
-        code_a, code_b = map(int, job.folder.name.split("_")[1:])
+        code_a, code_b = map(int, job.folder.name.split("_")[1:3])
         # the transistors see 1 dB less of pair B's step and 20 deg more of pair A's
         steps = {(0, 0): 0, (1, 0): at(1e-6, 15), (0, 1): at(0.3e-6, 3) * 10 ** (-1 / 20)}
-        write_run(job.folder, one.grid.im2[0, 0] + steps[code_a, code_b])
+        moved = at(0.1e-6, 90) if "max_step" in job.folder.name and (code_a, code_b) == (1, 0) else 0
+        write_run(job.folder, one.grid.im2[0, 0] + steps[code_a, code_b] + moved)
         (job.folder / "inputs.sha256").write_text(job.stamp() + "\n")
-    assert model_im2.main([str(trim), "--out", str(tmp_path / "runs"), "--samples", "4"]) == 0
+    assert model_im2.main([str(trim), "--out", str(tmp_path / "runs"), "--samples", "4", "--repeat-step", "10e-12"]) == 0
     text = capsys.readouterr().out
-    assert text.count("reused, its inputs unchanged") == 9
+    assert text.count("reused, its inputs unchanged") == 12
     assert "samples with both ratios within: 0 of 3" in text
     assert "ratios within: 3 of 6 (pair A 0, pair B 3)" in text
     assert text.count("+20.0 deg  outside") == 3
+    assert "numerics: sample 4 again with a largest time step of 10 ps" in text
+    assert "resolved (spread at most 0.148 of the step, which alone moves a ratio by 1.2 dB): 3 of 6, of which 0 within" in text
+
+
+def test_spread_decides_which_ratios_are_resolved():
+    transistor = Phasors(at(100e-6, 175), at(1e-6, -5), at(0.2e-6, 0))
+    model = Phasors(at(100e-6, 175), at(1e-6, -5), at(0.5e-6, 0))
+    pairs = {pair: model_im2.agreement(model, transistor, pair) for pair in "ab"}
+    result = model_im2.Result("iip2_trim_tt_1", 7, pairs, {"a": transistor.step_a, "b": transistor.step_b})
+    text = "\n".join(model_im2.summary([result], {"iip2_trim_tt_1": {"a": 0.1e-6, "b": 0.02e-6}}))
+    assert "ratios within: 1 of 2 (pair A 1, pair B 0)" in text
+    assert "0.100  within" in text and "0.500  outside" in text
+    assert "resolved (spread at most 0.148 of the step" in text and ": 1 of 2, of which 1 within" in text
+    unknown = "\n".join(model_im2.summary([result], {}))
+    assert "not known" in unknown and ": 0 of 2, of which 0 within" in unknown
+
+
+def test_run_folder_held_by_a_dead_process_is_taken(tmp_path):
+    (tmp_path / "running.pid").write_text("999999999\n")
+    lock = model_im2.claim(tmp_path)
+    assert lock.read_text().strip() == str(model_im2.os.getpid())
 
 
 def test_missing_transistor_run_fails(tmp_path, capsys, monkeypatch):

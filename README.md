@@ -85,6 +85,8 @@ extracted unless a row says otherwise.
 | `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.48 ps (A) and 1.62 ps (B) over 40 samples at tt, crossing level 0.26 to 0.57 (A) and 0.27 to 0.60 (B) of VDD over the samples |
 | `make variants` (runs/variants.txt) | IREF 500 ns late: settled 225 to 472 ns after it; LO 500 ns late: 17 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
 | `make trim-reach` (runs/trim_reach.txt) | 40 samples at tt, codes -4, 0 and +3 of pair A. Extracted core: duty-error sigma 1.48 ps (A) and 1.62 ps (B), switch threshold 0.29 ps, total 1.51 ps; median reach -1.22 ps and +0.72 ps (least 0.67 and 0.40 ps), 0.14 of the 3.5 sigma asked, worst offset-to-range ratio 6.1. Schematic core: sigma 1.60 ps (A) and 1.49 ps (B), reach -0.89 and +0.55 ps, 0.10 of 3.5 sigma, worst ratio 12.7. Not met (trim_weights in signoff/pending) |
+| `make model CORNER=ss RANGE=hi` (runs/model_ss_hi.txt) | model, 20 samples at slow_cold hi: gain 13.28 to 13.43 dB, IIP3 -5.34 to -3.51 dBm, untrimmed IIP2 24.2 to 73.7 dBm. The quasi-static reading of the same tables gives 13.68 to 13.89 dB, -1.31 to +0.13 dBm and 43.2 to 65.5 dBm, with no DC state inside the tables in 5 to 16 of the 256 LO states. Extraction took 124 to 201 s and a model two-tone 4.3 to 8.9 s a sample, against 692 s for one transistor two-tone on one core in the same run, all with eight samples and other runs sharing the 8 cores |
+| `make iip2-trim` (runs/iip2_trim.txt) | model, all 64 code pairs of 20 samples. Worst IIP2 before and after the best code pair: 34.92 and 35.13 dBm (tt hi), 20.89 and 21.05 dBm (tt lo), 24.21 and 24.44 dBm (slow_cold hi), 15.92 and 16.10 dBm (slow_cold lo). Pair A's IM2 per code is a median 0.90, 3.52, 2.74 and 11.2 uV, and the code furthest from the pair's straight line lies 0.17 to 12.4 steps off it, depending on the sample; pair B's step is a median 0.22 to 2.0 uV and lies within the scatter of the codes. So the IM2 per code is not linear within half a step, and the trim bench's chord from -4 to +3 is a coarse guide that its joint-code confirmation checks |
 `.ci/run` took 979 s (16 min) on 8 cores for commit 727c1c6, tests and both sign-off runs included, on
 an otherwise idle machine. With the recorded runs sharing the machine it took 1814 s for commit 290c079.
 
