@@ -330,3 +330,13 @@ Model and trim search
 - **Table extraction time.** One DC sweep for each switch took 24 s of the 30 s extraction. Pair B's
   gates and D2 now follow pair A's through controlled sources in a deck of their own, so one sweep gives
   AP with BP and another AN with BN, and the tables take 19 s at tt with the nominal figures unchanged.
+- **Model time step.** On sample 1 at tt hi the untrimmed IM2 read 86.4 uV at 256 steps a period, 83.7 uV
+  at 384 and 83.8 uV at 512, while the differences between codes kept their pattern. The model stays at
+  256 steps, so its IM2 carries about 3% (0.3 dB) of discretisation.
+- **One code step resolved by neither side.** ``make model-im2`` puts the untrimmed IM2 of model and
+  transistors within 0.02 to 3.1 dB and 2 deg, but the ratio of the untrimmed IM2 to one code's change
+  in none of 24 cases within 1.2 dB and 8 deg. At hi one step moves the IM2 by about 1 uV, and the
+  transistor change moved by 0.25 uV between time steps of 20 and 10 ps. On the model code 0 lies off the
+  line through the other codes, and a scratch capture after 1.2 us in place of 250 ns left the +1 and -1
+  steps still unequal. Not fixed: the check needs a larger step per code (the sized trim) or finer time
+  steps on both sides, and it stays open in signoff/pending.

@@ -285,7 +285,7 @@ itself is sized in the next stage.
        the extreme codes.
      - rows headroom_codes_low and headroom_codes_high; ``make im2-groups`` (runs/im2_groups.txt) weighs
        the levers; rows iip2_trim_hi and iip2_trim_lo
-     - REACH_STATUS
+     - partly: the levers are weighed, the trim is not sized yet
    * - R4-2
      - A DC state frozen at the crossing's gate levels forces the tail through two nearly off switches and
        puts M1 under 0.1 V, a state the circuit never visits, and it counts in full in the IM2.
@@ -303,7 +303,7 @@ itself is sized in the next stage.
        untrimmed IM2 in each range at tt and slow_cold. A trim row counts as met only where a transistor
        two-tone at the chosen codes also reaches +50 dBm.
      - ``make model-im2`` (runs/model_im2.txt)
-     - RATIO_STATUS
+     - yes, unmet in 24 of 24 ratios
    * - R4-4
      - The pairs share the starve lines, so one pair's code moves the other's edges, and a model built from
        each pair alone misses the joint code.

@@ -56,25 +56,31 @@ def polar(value):
     return 20 * math.log10(abs(value)), wrap(math.degrees(cmath.phase(value)))
 
 
-def states(code=1):
-    """Code 0 and one code of each pair with the other pair at 0."""
-    if code == 0 or code not in CODES:
-        raise CheckError(f"the step must go to a code from -4 to +3 other than 0, not {code}")
-    return (0, 0), (code, 0), (0, code)
+def states(span=(0, 1)):
+    """Code 0 and both ends of the span for each pair, the other pair at 0."""
+    low, high = span
+    if not (low < high and low in CODES and high in CODES):
+        raise CheckError(f"the span must run up between two codes from -4 to +3, not {low} to {high}")
+    found = [(0, 0)]
+    for code in (low, high):
+        if code:
+            found += [(code, 0), (0, code)]
+    return tuple(found)
 
 
 @dataclass
 class Phasors:
     untrimmed: complex  # IM2 at codes (0, 0), volts
-    step_a: complex     # (IM2(N, 0) - IM2(0, 0)) / N
-    step_b: complex     # (IM2(0, N) - IM2(0, 0)) / N
+    step_a: complex     # IM2 change per code of pair A over the span
+    step_b: complex
 
     @classmethod
-    def from_states(cls, im2, code=1):
-        missing = [state for state in states(code) if state not in im2]
+    def from_states(cls, im2, span=(0, 1)):
+        missing = [state for state in states(span) if state not in im2]
         if missing:
             raise CheckError(f"no IM2 at codes {', '.join(map(str, missing))}")
-        return cls(im2[0, 0], (im2[code, 0] - im2[0, 0]) / code, (im2[0, code] - im2[0, 0]) / code)
+        low, high = span
+        return cls(im2[0, 0], (im2[high, 0] - im2[low, 0]) / (high - low), (im2[0, high] - im2[0, low]) / (high - low))
 
     def ratio(self, pair):
         step = self.step_a if pair == "a" else self.step_b
@@ -291,7 +297,10 @@ def claim(folder):
                 stream.write(f"{os.getpid()}\n")
             return lock
         except FileExistsError:
-            text = lock.read_text().strip()
+            try:
+                text = lock.read_text().strip()
+            except FileNotFoundError:
+                continue
             if text.isdigit() and not alive(int(text)):
                 lock.unlink(missing_ok=True)
                 continue
@@ -327,8 +336,9 @@ def state_name(state, step=None):
     return name if step is None else f"{name}_max_step_{step * 1e12:g}p"
 
 
-def runs_name(step=None, code=1):
-    return f"code_{{0_0,{code}_0,0_{code}}}" + ("" if step is None else f"_max_step_{step * 1e12:g}p")
+def runs_name(step=None, span=(0, 1)):
+    names = ",".join(f"{code_a}_{code_b}" for code_a, code_b in states(span))
+    return f"code_{{{names}}}" + ("" if step is None else f"_max_step_{step * 1e12:g}p")
 
 
 # ONE TRIM FOLDER
@@ -357,7 +367,7 @@ def choose(folder, expected, count, out):
             for sample in picked]
 
 
-def jobs_of(folder, chosen, step=None, repeat_step=None, code=1):
+def jobs_of(folder, chosen, step=None, repeat_step=None, span=(0, 1)):
     """The transistor runs of one trim folder. The repeats at a finer time step go first, as they run longest."""
     init = spiceinit(folder)
     jobs, repeats = [], []
@@ -367,7 +377,7 @@ def jobs_of(folder, chosen, step=None, repeat_step=None, code=1):
             if not path.is_file():
                 raise CheckError(f"{path} is missing")
         inputs = (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")
-        for state in states(code):
+        for state in states(span):
             jobs.append(Job(one.runs / state_name(state, step), twotone_deck(header, cells, *state, step), init, inputs))
             if repeat_step and number == 0:
                 repeats.append(Job(one.runs / state_name(state, repeat_step),
@@ -398,9 +408,9 @@ def read_transistor(folder):
     return Transistor(run.im2, run.iip2_dbm(), float(mean(plot["time"], plot["vif"], start, stop)) * 1e3, run.floor, between)
 
 
-def read_states(one, step=None, code=1):
-    runs = {state: read_transistor(one.runs / state_name(state, step)) for state in states(code)}
-    return runs, Phasors.from_states({state: run.im2 for state, run in runs.items()}, code)
+def read_states(one, step=None, span=(0, 1)):
+    runs = {state: read_transistor(one.runs / state_name(state, step)) for state in states(span)}
+    return runs, Phasors.from_states({state: run.im2 for state, run in runs.items()}, span)
 
 
 def step_floor(first, second):
@@ -442,16 +452,18 @@ class Result:
     steps: dict       # pair: transistor IM2 per code, volts
 
 
-def sample_report(folder, one, step=None, code=1):
-    runs, transistor = read_states(one, step, code)
-    model = Phasors.from_states(one.grid.im2, code)
+def sample_report(folder, one, step=None, span=(0, 1)):
+    runs, transistor = read_states(one, step, span)
+    model = Phasors.from_states(one.grid.im2, span)
+    low, high = span
+    others = states(span)[1:]
     pairs = {pair: agreement(model, transistor, pair) for pair in "ab"}
     floors = {state: run.floor for state, run in runs.items()}
-    differences = {"a": step_floor(runs[0, 0], runs[code, 0]), "b": step_floor(runs[0, 0], runs[0, code])}
+    differences = {"a": step_floor(runs[low, 0], runs[high, 0]), "b": step_floor(runs[0, low], runs[0, high])}
     line_a, off_a = line_step({code: one.grid.im2[code, 0] for code in CODES})
     line_b, off_b = line_step({code: one.grid.im2[0, code] for code in CODES})
 
-    lines = [f"-- sample {one.sample}: model {one.grid.path}, transistors {one.runs}/{runs_name(step, code)}",
+    lines = [f"-- sample {one.sample}: model {one.grid.path}, transistors {one.runs}/{runs_name(step, span)}",
              row("", "transistors", "model", "model - transistors"),
              row("IM2 at (0, 0)", show(transistor.untrimmed), show(model.untrimmed)),
              row("IM2 per code, pair A", show(transistor.step_a), show(model.step_a)),
@@ -462,11 +474,11 @@ def sample_report(folder, one, step=None, code=1):
                          show_ratio(result.model_db, result.model_deg), show_ratio(result.error_db, result.error_deg, "+"))
                      + f"  {verdict(result.within)}")
     lines += [row("IIP2 at (0, 0)", f"{runs[0, 0].iip2_dbm:.2f} dBm", f"{one.grid.iip2_dbm[0, 0]:.2f} dBm"),
-              row(f"IIP2 at ({code}, 0) and (0, {code})", f"{runs[code, 0].iip2_dbm:.2f}, {runs[0, code].iip2_dbm:.2f} dBm",
-                  f"{one.grid.iip2_dbm[code, 0]:.2f}, {one.grid.iip2_dbm[0, code]:.2f} dBm"),
+              *(row(f"IIP2 at ({code_a}, {code_b})", f"{runs[code_a, code_b].iip2_dbm:.2f} dBm",
+                    f"{one.grid.iip2_dbm[code_a, code_b]:.2f} dBm") for code_a, code_b in others),
               row("IF offset at (0, 0)", f"{runs[0, 0].offset_mv:.3f} mV", f"{one.grid.offset_mv[0, 0]:.3f} mV"),
-              f"transistor IF between products: {', '.join(f'{floors[state] * 1e6:.4f}' for state in states(code))} uV "
-              f"at (0, 0), ({code}, 0), (0, {code}), and in the difference of two runs {differences['a'] * 1e6:.4f} uV (A) and "
+              f"transistor IF between products: {', '.join(f'{floors[state] * 1e6:.4f}' for state in states(span))} uV "
+              f"at {', '.join(f'({code_a}, {code_b})' for code_a, code_b in states(span))}, and in the difference of two runs {differences['a'] * 1e6:.4f} uV (A) and "
               f"{differences['b'] * 1e6:.4f} uV (B)",
               f"model line through codes -4 to +3 without 0: pair A {show(line_a).strip()} per code, code 0 "
               f"{off_a:.2f} steps off it; pair B {show(line_b).strip()} per code, code 0 {off_b:.2f} steps off it"]
@@ -482,16 +494,16 @@ def step_label(step):
     return f"{(deck_step() if step is None else step) * 1e12:g} ps"
 
 
-def repeat_report(chosen, step, repeat_step, code=1):
+def repeat_report(chosen, step, repeat_step, span=(0, 1)):
     """The first chosen sample again at a finer largest time step. Returns the lines and how far each pair's
     IM2 per code moved (volts)."""
     one = chosen[0]
-    coarse, before = read_states(one, step, code)
-    fine, after = read_states(one, repeat_step, code)
-    model = Phasors.from_states(one.grid.im2, code)
+    coarse, before = read_states(one, step, span)
+    fine, after = read_states(one, repeat_step, span)
+    model = Phasors.from_states(one.grid.im2, span)
     old, new = step_label(step), step_label(repeat_step)
     spread = {"a": abs(after.step_a - before.step_a), "b": abs(after.step_b - before.step_b)}
-    lines = [f"numerics: sample {one.sample} again with a largest time step of {new} ({one.runs}/{runs_name(repeat_step, code)}) "
+    lines = [f"numerics: sample {one.sample} again with a largest time step of {new} ({one.runs}/{runs_name(repeat_step, span)}) "
              f"against {old}",
              row("", old, new, f"{new} - {old}"),
              row("IM2 at (0, 0)", show(before.untrimmed), show(after.untrimmed),
@@ -553,15 +565,16 @@ def main(argv=None):
                         help="largest time step of the transistor runs (s), instead of the deck's own")
     parser.add_argument("--repeat-step", type=float, default=None,
                         help="also run the first chosen sample of each folder at this largest time step (s)")
-    parser.add_argument("--code", type=int, default=1,
-                        help="code that each pair steps to from 0; the IM2 per code is the change over it divided by it")
+    parser.add_argument("--span", type=int, nargs=2, default=[0, 1], metavar=("LOW", "HIGH"),
+                        help="codes of each pair between which the IM2 per code is taken (default 0 1)")
     args = parser.parse_args(argv)
     try:
         if args.repeat_step is not None and args.repeat_step == (args.max_step or deck_step()):
             raise CheckError("the repeat must use another time step than the runs it repeats")
-        states(args.code)
+        span = tuple(args.span)
+        states(span)
         chosen = {folder: choose(folder, args.samples, args.choose, args.out) for folder in args.folders}
-        jobs = [job for folder in args.folders for job in jobs_of(folder, chosen[folder], args.max_step, args.repeat_step, args.code)]
+        jobs = [job for folder in args.folders for job in jobs_of(folder, chosen[folder], args.max_step, args.repeat_step, span)]
     except (CheckError, OSError) as error:
         return bench.fail("model_im2", error)
 
@@ -569,7 +582,7 @@ def main(argv=None):
         futures = [(job, pool.submit(run_job, job)) for job in jobs]
     broken = []
     print(f"transistor runs, {max(1, args.jobs)} at once, largest time step {step_label(args.max_step)}, "
-          f"each pair stepped from code 0 to {args.code:+d}:")
+          f"IM2 per code from code {span[0]:+d} to {span[1]:+d} of each pair:")
     for job, future in futures:
         try:
             outcome = future.result()
@@ -586,7 +599,7 @@ def main(argv=None):
               f"of {args.samples}, the largest untrimmed |IM2| on the model first")
         for one in chosen[folder]:
             try:
-                result, lines = sample_report(name, one, args.max_step, args.code)
+                result, lines = sample_report(name, one, args.max_step, span)
             except readable as error:
                 broken.append(f"sample {one.sample} of {folder}: {error}")
                 continue
@@ -594,7 +607,7 @@ def main(argv=None):
             print("\n".join(lines))
         if args.repeat_step is not None:
             try:
-                lines, spreads[name] = repeat_report(chosen[folder], args.max_step, args.repeat_step, args.code)
+                lines, spreads[name] = repeat_report(chosen[folder], args.max_step, args.repeat_step, span)
             except readable as error:
                 broken.append(f"the repeat of {folder}: {error}")
                 continue

@@ -1,10 +1,12 @@
 """Slope-trim search of one mismatch sample on the real-number model.
 
 The LO driver is captured at codes -4, 0 and +3 of each pair with the other pair at 0. The model gives
-the IM2 phasor at each, and each pair's IM2 per code is the chord from -4 to +3, which holds because the
-IM2 is linear in the code (make iip2-trim records it over all eight codes). The code pair whose
-linear prediction leaves the least IM2 is then confirmed with a driver transient at that joint code
-and a model run on its gates. On a miss the confirmed point joins the fit and the search runs again.
+the IM2 phasor at each, and each pair's IM2 per code is taken as the chord from -4 to +3. The IM2 is not
+linear in the code within half a step (make iip2-trim records it over all eight codes), so the chord is
+a guide only. The code pair whose linear prediction leaves the least IM2 is then confirmed with a driver
+transient at that joint code and a model run on its gates. On a miss the confirmed point joins the fit
+and the search runs again.
+
 With --at search=2 every code of each pair is captured and all 64 code pairs are run on the model
 (make iip2-trim), and with --at search=0 the bench stops at the model's untrimmed figures and their
 quasi-static reading (make model), because the model bench itself runs only at the nominal sample.

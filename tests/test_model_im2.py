@@ -54,10 +54,14 @@ def test_steps_from_states():
         Phasors.from_states({(0, 0): 1, (1, 0): 2})
     with pytest.raises(CheckError):
         Phasors(1, 0, 1).ratio("a")
-    wide = Phasors.from_states({(0, 0): 3 + 1j, (-4, 0): -1 + 1j, (0, -4): 3 + 9j}, -4)
+    wide = Phasors.from_states({(0, 0): 3 + 1j, (-4, 0): -1 + 1j, (0, -4): 3 + 9j}, (-4, 0))
     assert wide.step_a == 1 and wide.step_b == -2j
-    with pytest.raises(CheckError):
-        model_im2.states(0)
+    chord = {(0, 0): 100, (-4, 0): 96, (3, 0): 103, (0, -4): 98, (0, 3): 101.5}
+    assert model_im2.states((-4, 3)) == ((0, 0), (-4, 0), (0, -4), (3, 0), (0, 3))
+    assert Phasors.from_states(chord, (-4, 3)).step_b == pytest.approx(0.5)
+    for span in ((0, 0), (1, -1), (0, 4)):
+        with pytest.raises(CheckError):
+            model_im2.states(span)
 
 
 @pytest.mark.parametrize("given, wrapped", [(190, -170), (-190, 170), (180, 180), (-180, 180), (540, 180),

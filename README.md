@@ -87,6 +87,8 @@ extracted unless a row says otherwise.
 | `make trim-reach` (runs/trim_reach.txt) | 40 samples at tt, codes -4, 0 and +3 of pair A. Extracted core: duty-error sigma 1.48 ps (A) and 1.62 ps (B), switch threshold 0.29 ps, total 1.51 ps; median reach -1.22 ps and +0.72 ps (least 0.67 and 0.40 ps), 0.14 of the 3.5 sigma asked, worst offset-to-range ratio 6.1. Schematic core: sigma 1.60 ps (A) and 1.49 ps (B), reach -0.89 and +0.55 ps, 0.10 of 3.5 sigma, worst ratio 12.7. Not met (trim_weights in signoff/pending) |
 | `make model CORNER=ss RANGE=hi` (runs/model_ss_hi.txt) | model, 20 samples at slow_cold hi: gain 13.28 to 13.43 dB, IIP3 -5.34 to -3.51 dBm, untrimmed IIP2 24.2 to 73.7 dBm. The quasi-static reading of the same tables gives 13.68 to 13.89 dB, -1.31 to +0.13 dBm and 43.2 to 65.5 dBm, with no DC state inside the tables in 5 to 16 of the 256 LO states. Extraction took 124 to 201 s and a model two-tone 4.3 to 8.9 s a sample, against 692 s for one transistor two-tone on one core in the same run, all with eight samples and other runs sharing the 8 cores |
 | `make iip2-trim` (runs/iip2_trim.txt) | model, all 64 code pairs of 20 samples. Worst IIP2 before and after the best code pair: 34.92 and 35.13 dBm (tt hi), 20.89 and 21.05 dBm (tt lo), 24.21 and 24.44 dBm (slow_cold hi), 15.92 and 16.10 dBm (slow_cold lo). Pair A's IM2 per code is a median 0.90, 3.52, 2.74 and 11.2 uV, and the code furthest from the pair's straight line lies 0.17 to 12.4 steps off it, depending on the sample; pair B's step is a median 0.22 to 2.0 uV and lies within the scatter of the codes. So the IM2 per code is not linear within half a step, and the trim bench's chord from -4 to +3 is a coarse guide that its joint-code confirmation checks |
+| `make model-im2` (runs/model_im2.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
+| `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
 `.ci/run` took 979 s (16 min) on 8 cores for commit 727c1c6, tests and both sign-off runs included, on
 an otherwise idle machine. With the recorded runs sharing the machine it took 1814 s for commit 290c079.
 
@@ -138,6 +140,8 @@ Other targets, each of which writes its record into runs/:
 - `signoff`, the project's sign-off tool. It runs the benches at every corner and judges each figure
   against the locked limits in signoff/tansy_mixer.limits.toml. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+- Verilator (the model's build, `make model-bin`) and Icarus Verilog, which runs the same model more
+  slowly and is checked against it by the tests.
 - Python 3 with numpy, scipy, matplotlib and pytest, installed by `make` into build/venv from
   requirements.txt.
 - GNU make and bash. `.ci/run` installs what is missing and runs `make check`.
@@ -302,6 +306,8 @@ fast_hot (ff, 1.98 V, 85 C, res and cap low). benches/crossings.toml holds four 
 | lowave | whole IP, LO chain settled, then both pairs stepped through all eight codes in one run | edges, crossing level, shift per code |
 | idle | whole IP with the LO sources silent | idle_power_mw, resting gate voltages |
 | core | drawn core alone, one switch of each pair on, tansy_load on IFP and IFN, 10 uA into IREF | tail_error_pct |
+| model | command: tables and gates of its corner, a model two-tone, the model under conv's drive, the quasi-static reading, and its own transistor run of the conv deck | gain_db, iip3_dbm, gain_error_db, qs_ figures, times |
+| trim | command: tables, gates at codes -4, 0 and +3 of each pair, the code search on the model and its confirmation at the joint code | iip2_untrimmed_dbm, iip2_trimmed_dbm, code_a, code_b, if_offset_mv |
 
 The project's own rows in signoff/tansy_mixer.toml hold the least Vds of M1 and M2 at 0.1 V or more
 at every corner and both ranges, at code 0 and with both pairs at -4 and at +3, and each pair's
@@ -311,24 +317,29 @@ of the least Vds are kept out of CI for their time and recorded by `make corners
 The measurement scripts are tested on synthetic waveforms with known answers (two-tones through a known
 polynomial, trapezoids on uneven time grids, a flat netlist for the noise grouping, IM2 phasors on a
 known lattice), and on truncated or garbled raw files, swapped tones or edges and factors of 2, which
-must fail.
+must fail. The model is tested on tables of a known polynomial, where its gain, IIP3 and IIP2 through
+measure/conversion.py lie within 0.1 dB of the closed form, and truncated or garbled tables, a swapped
+tone order and a factor of 2 in one tone must each fail. The quasi-static reading is tested the same way.
 
-Two faults are planted by signoff in a copy of the project. tests/faults/squarer_feedback_open.patch
+Three faults are planted by signoff in a copy of the project. tests/faults/squarer_feedback_open.patch
 leaves the LOP squarer's feedback resistor on a net of its own, so the start-up row must fail.
-tests/faults/tail_riser_via_missing.patch leaves out the via stack that lands the TAIL riser on the Rs
-strap, so LVS of the drawn core must fail.
+tests/faults/core_range_tied_low.patch ties the core's RANGE port to VSS at the top level, so the tail
+runs at 60 uA under a hi-range load. The model builds the core's tables at the RANGE pin's level, so
+model_gain_hi must fail (scratch runs at the three corners: 5.4 to 7.0 dB between model and
+transistors). tests/faults/tail_riser_via_missing.patch leaves out the via stack that lands the TAIL
+riser on the Rs strap, so LVS of the drawn core must fail.
 
 ### Open items
 
 Everything that is not met or not built yet stands in signoff/pending with its reason. In short:
 
-- The model, the trim search, the datasheet and their rows (IIP3 on the model, IIP2 after trim, model
-  agreement), and the model fault. These are the third stage.
-- The trim step. With the fast edges pair A's median reach over 40 samples is -1.22 to +0.72 ps on the
-  extracted core, 0.14 of the 3.5 sigma of the offset that its range should cover (`make trim-reach`),
-  and pair B's IM2 step is 0.45 to 3.5 times pair A's instead of an eighth (`make im2`). A final that
-  is starve-limited for the trim and still fast enough for headroom is the open design item
-  (trim_weights, lo_edge_shape).
+- IIP2 after trim. The trim moves the IM2 by about 1 uV a code step at tt hi against an untrimmed IM2
+  sigma of 83.5 uV, so the best of all 64 code pairs on the model leaves the worst of 20 samples at
+  35.13 dBm at tt hi and 16.10 dBm at slow_cold lo (`make iip2-trim`). Sizing the trim on the model,
+  after the untrimmed IM2 is reduced, is the next design step (trim_weights, lo_edge_shape).
+- The model's IM2 per code against the transistors (model_im2_ratio). The untrimmed IM2 agrees, but one
+  code step is below what either side resolves today.
+- The datasheet.
 
 Design failures met on the way are kept in doc/design_notes.rst, and the review of the plan in
 doc/design_review.rst.
