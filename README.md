@@ -40,30 +40,54 @@ RANGE -----+ 60/200 uA   |
 ## Results
 
 The tables below are from `signoff run` of both configurations in `.ci/run` on a clean clone of commit
-727c1c6. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
-only the model and trim rows open (signoff/pending). tansy_core is simulated from its extracted layout
-(Magic, capacitance only) in every row, and tansy_load and tansy_lodrv from their schematics with
-estimated wire loads. signoff labels the whole-IP rows "met on the schematic", and its last line names
-tansy_load and tansy_lodrv as the cells simulated from schematics. The noise figures are estimates
-from .noise.
+f426e35. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
+only the trim rows open (signoff/pending). tansy_core is simulated from its extracted layout (Magic,
+capacitance only) in every row, and tansy_load and tansy_lodrv from their schematics with estimated
+wire loads. signoff labels the whole-IP rows "met on the schematic", and its last line names tansy_load
+and tansy_lodrv as the cells simulated from schematics. The noise figures are estimates from .noise.
+The model's figures come from tables and gate waveforms that the model and trim benches extract at
+their own corner and sample from the same netlists.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
+| Row | Limit | Worst | Where | Range over corners | From | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.62 dB | tt | | extracted core | met |
+| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.58 dB | fast_hot | 11.58 to 13.43 | extracted core | met |
+| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.22 dB | fast_hot | 14.22 to 17.30 | extracted core | met |
+| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.104 mW | tt | | extracted core | met |
+| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.856 mW | tt | | extracted core | met |
+| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.25 dB | fast_hot | 12.07 to 14.25 | extracted core | met |
+| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 21.46 dB | fast_hot | 20.58 to 21.46 | extracted core | met |
+| IIP3, hi (iip3_hi) | at least -14 dBm | -4.65 dBm | slow_cold | -4.65 to -2.34 | model | met |
+| Model against transistors, gain, hi (model_gain_hi) | at most 1 dB | 0.058 dB | fast_hot | 0.044 to 0.058 | model, extracted core | met |
+| Model against transistors, gain, lo (model_gain_lo) | at most 1 dB | 0.293 dB | fast_hot | 0.165 to 0.293 | model, extracted core | met |
+| IIP2 after trim, hi, 20 samples at tt (iip2_trim_hi) | at least 50 dBm | 35.08 dBm | tt sample 10 | 35.08 to 88.35 | model | open |
+| IIP2 after trim, lo, 20 samples at tt (iip2_trim_lo) | at least 50 dBm | 21.02 dBm | tt sample 11 | 21.02 to 51.58 | model | open |
+| Same, hi, 20 samples at slow_cold and fast_hot (iip2_trim_corners_hi) | at least 50 dBm | 24.40 dBm | slow_cold sample 10 | 24.40 to 93.05, fast_hot worst 42.61 | model | open |
+| Same, lo, 20 samples at slow_cold and fast_hot (iip2_trim_corners_lo) | at least 50 dBm | 16.12 dBm | slow_cold sample 17 | 16.12 to 66.61, fast_hot worst 34.56 | model | open |
+| LO start-up (lo_startup) | at most 1000 ns | 474 ns | slow_cold | 220 to 474 | extracted core | met |
+| Squarer loop phase margin (lo_stability) | at least 60 deg | 65.2 deg | fast_hot | 65.2 to 68.3 | schematic (LO driver) | met |
+| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.797 | extracted core | met |
+| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | extracted core | met |
+| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | extracted core | met |
+| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.48 ps | tt | | extracted core | met |
+| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.62 ps | tt | | extracted core | met |
+
+The model bench at each corner and range, in the same run (model against its own transistor run of the
+conv deck, extracted core):
+
+| Corner, range | Model gain | Transistor gain | Model IIP3 | Model IIP2, no mismatch | LO states with no quasi-static solution |
 |---|---|---|---|---|---|
-| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.62 dB | tt | | met |
-| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.58 dB | fast_hot | 11.58 to 13.43 | met |
-| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.22 dB | fast_hot | 14.22 to 17.30 | met |
-| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.104 mW | tt | | met |
-| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.856 mW | tt | | met |
-| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.25 dB | fast_hot | 12.07 to 14.25 | met |
-| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 21.46 dB | fast_hot | 20.58 to 21.46 | met |
-| LO start-up (lo_startup) | at most 1000 ns | 473 ns | slow_cold | 220 to 473 | met |
-| Squarer loop phase margin (lo_stability) | at least 60 deg | 65.2 deg | fast_hot | 65.2 to 68.3 | met |
-| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.797 | met |
-| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | met |
-| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | met |
-| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.48 ps | tt | | met |
-| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.62 ps | tt | | met |
-| IIP3, IIP2 after trim, model agreement | | | | | open, model not built |
+| tt, hi | 12.57 dB | 12.62 dB | -2.93 dBm | 92.8 dBm | 4 of 256 |
+| slow_cold, hi | 13.39 dB | 13.43 dB | -4.65 dBm | 69.9 dBm | 12 |
+| fast_hot, hi | 11.52 dB | 11.58 dB | -2.34 dBm | 80.6 dBm | 0 |
+| tt, lo | 15.55 dB | 15.82 dB | -9.72 dBm | 56.0 dBm | 2 |
+| slow_cold, lo | 17.13 dB | 17.30 dB | -11.87 dBm | 54.5 dBm | 8 |
+| fast_hot, lo | 13.93 dB | 14.22 dB | -7.96 dBm | 74.0 dBm | 0 |
+
+A model bench run took 34 to 41 s of extraction and 1.4 to 2.0 s for the model two-tone, against 92 to
+102 s for its transistor run of the 1.3 us conv deck, eight runs sharing the 8 cores. A whole trim run
+(extraction, five model two-tones and the confirmation at the joint code) took 64 to 95 s at tt, 60 to
+87 s at slow_cold and 63 to 103 s at fast_hot, against the plan's 90 s a sample.
 
 The drawn core alone (signoff/tansy_core.toml): zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 200 uA (hi) and 60 uA
@@ -71,8 +95,10 @@ Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 
 
 ### Recorded runs
 
-These were rewritten on the circuits of commit 5e043f3 by the make targets named, with tansy_core
-extracted unless a row says otherwise.
+The transistor records were rewritten on the circuits of commit 5e043f3, which differ from today's only
+in one device comment, by the make targets named, with tansy_core extracted unless a row says otherwise. The model
+records (make model, iip2-trim, model-im2 and im2-groups) were made with the model and extraction of
+commit a9cbc6c.
 
 | Run | Result |
 |---|---|
@@ -89,8 +115,9 @@ extracted unless a row says otherwise.
 | `make iip2-trim` (runs/iip2_trim.txt) | model, all 64 code pairs of 20 samples. Worst IIP2 before and after the best code pair: 34.92 and 35.13 dBm (tt hi), 20.89 and 21.05 dBm (tt lo), 24.21 and 24.44 dBm (slow_cold hi), 15.92 and 16.10 dBm (slow_cold lo). Pair A's IM2 per code is a median 0.90, 3.52, 2.74 and 11.2 uV, and the code furthest from the pair's straight line lies 0.17 to 12.4 steps off it, depending on the sample; pair B's step is a median 0.22 to 2.0 uV and lies within the scatter of the codes. So the IM2 per code is not linear within half a step, and the trim bench's chord from -4 to +3 is a coarse guide that its joint-code confirmation checks |
 | `make model-im2` (runs/model_im2.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
 | `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
-`.ci/run` took 979 s (16 min) on 8 cores for commit 727c1c6, tests and both sign-off runs included, on
-an otherwise idle machine. With the recorded runs sharing the machine it took 1814 s for commit 290c079.
+`.ci/run` took 1874 s (31 min) on 8 cores for commit f426e35, tests and both sign-off runs included, on
+an otherwise idle machine. The 120 trim runs, the six model runs and the model fault take about 15 minutes
+of it.
 
 ![Shift of each pair's crossing against its code at tt](doc/lowave_tt.png)
 
