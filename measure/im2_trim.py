@@ -37,7 +37,11 @@ class Run:
 
 
 def read_run(path, lo, rf1, rf2, settle):
-    plot = rawfile.last(path, "transient")
+    return plot_run(rawfile.last(path, "transient"), lo, rf1, rf2, settle)
+
+
+def plot_run(plot, lo, rf1, rf2, settle):
+    """The Run of a transient plot already read."""
     time, rf, out = plot["time"], plot["vrf"], plot["vif"]
     if not lo < rf1 < rf2:
         raise MeasureError(f"tones must be ordered LO < RF1 < RF2, not {lo / 1e6:.4f}, {rf1 / 1e6:.4f}, {rf2 / 1e6:.4f} MHz")

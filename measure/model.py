@@ -37,14 +37,21 @@ def codes():
 
 # MODEL RUNS
 
+def checked_run(folder, tables, gates_a, gates_b, name, vrf1, vrf2, stop):
+    """One model run at RF1 and RF2, which must keep every table input inside its grid; returns its
+    output path and its plot."""
+    output = model_run.run(folder, tables, gates_a, gates_b, name, vrf1, vrf2, RF1, RF2, stop)
+    outside = {key: value for key, value in model_run.clamped(Path(folder) / f"{name}.log").items() if value}
+    if outside:
+        raise MeasureError(f"the model left its tables in {', '.join(f'{key} ({value})' for key, value in outside.items())} "
+                           f"at {name}")
+    return output, rawfile.last(output, "transient")
+
+
 def model_two_tone(folder, tables, gates_a, gates_b, name="twotone"):
     """Gain, IIP3 and IIP2 of one model two-tone, its IF mean levels and its least drain levels."""
     amplitude = tone_amplitude()
-    output = model_run.run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, RF1, RF2, STOP)
-    outside = {key: value for key, value in model_run.clamped(Path(folder) / f"{name}.log").items() if value}
-    if outside:
-        raise MeasureError(f"the model left its tables in {', '.join(f'{key} ({value})' for key, value in outside.items())}")
-    plot = rawfile.last(output, "transient")
+    _, plot = checked_run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, STOP)
     result = two_tone(plot["time"], plot["vrf"], plot["vif"], LO, RF1, RF2, SETTLE)
     inside = plot["time"] >= SETTLE
     levels = (float(np.mean(plot["vifp"][inside])), float(np.mean(plot["vifn"][inside])))
@@ -53,9 +60,7 @@ def model_two_tone(folder, tables, gates_a, gates_b, name="twotone"):
 
 def model_gain(folder, tables, gates_a, gates_b, name="conv"):
     """Conversion gain of the model under the conv bench's drive, one tone at -40 dBm, 2 MHz above the LO."""
-    amplitude = tone_amplitude(CONV_DBM)
-    output = model_run.run(folder, tables, gates_a, gates_b, name, amplitude, 0.0, RF1, RF2, 1.3e-6)
-    plot = rawfile.last(output, "transient")
+    _, plot = checked_run(folder, tables, gates_a, gates_b, name, tone_amplitude(CONV_DBM), 0.0, 1.3e-6)
     start, stop = window(plot["time"], SETTLE, 1 / (RF1 - LO))
     output_tone = require_tone(plot["time"], plot["vif"], RF1 - LO, start, stop, "the IF")
     input_tone = require_tone(plot["time"], plot["vrf"], RF1, start, stop, "the RF")
@@ -126,7 +131,7 @@ def run_bench(folder, settings, compare):
         timing.add("transistor_s", start)
         figures.update(transistor_gain_db=conv["gain_db"], gain_error_db=abs(figures["gain_db"] - conv["gain_db"]),
                        transistor_d1_min_v=transistor_drains[0], transistor_d2_min_v=transistor_drains[1])
-    figures.update({key: value for key, value in timing.seconds.items()})
+    figures.update(timing.seconds)
     return figures
 
 

@@ -22,8 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, extract, model, model_run, rawfile
-from .im2_trim import read_run
+from . import bench, extract, model, rawfile
+from .im2_trim import plot_run
 from .model import LO, RF1, RF2, SETTLE, STOP, tone_amplitude
 from .model_tables import TableError
 from .spectrum import MeasureError
@@ -45,12 +45,8 @@ def model_point(folder, tables, gates_a, gates_b, name):
     """The model's IM2 at one code pair. The output (9 MB) is removed once read, because a full search
     makes 64 of them for every sample."""
     amplitude = tone_amplitude()
-    output = model_run.run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, RF1, RF2, STOP)
-    outside = {key: value for key, value in model_run.clamped(folder / f"{name}.log").items() if value}
-    if outside:
-        raise MeasureError(f"the model left its tables in {', '.join(outside)} at {name}")
-    run = read_run(output, LO, RF1, RF2, SETTLE)
-    plot = rawfile.last(output, "transient")
+    output, plot = model.checked_run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, STOP)
+    run = plot_run(plot, LO, RF1, RF2, SETTLE)
     inside = plot["time"] >= SETTLE
     output.unlink()
     return Point(run.im2, run.iip2_dbm(), float(np.mean(plot["vif"][inside])) * 1e3), run
