@@ -116,7 +116,8 @@ commit a9cbc6c.
 | `make model-im2` (runs/model_im2.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
 | `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
 `.ci/run` took 1874 s (31 min) on 8 cores for commit f426e35, tests and both sign-off runs included, on
-an otherwise idle machine. The 120 trim runs, the six model runs and the model fault take about 15 minutes
+an otherwise idle machine, and 1909 s for commit 7f812f3, which only shares one checked model run
+between the benches. The 120 trim runs, the six model runs and the model fault take about 15 minutes
 of it.
 
 ![Shift of each pair's crossing against its code at tt](doc/lowave_tt.png)
