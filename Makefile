@@ -23,6 +23,7 @@ MODEL_COLUMNS := gain_db,iip3_dbm,iip2_dbm,qs_gain_db,qs_iip3_dbm,qs_iip2_dbm,qs
 all: check
 
 include model/model.mk
+include studies/studies.mk
 
 build/venv/stamp: requirements.txt
 	python3 -m venv build/venv
@@ -70,33 +71,16 @@ lowave: venv layout
 	for corner in $(subst $(comma), ,$(CORNERS)); do cp build/lowave/spec/lowave/$$corner/lowave.csv runs/lowave_$$corner.csv; done
 	$(PYTHON) -m measure.lowave --plot runs/lowave_tt.csv doc/lowave_tt.png
 
-# LO CHAIN MATCHING AND PAIR A'S REACH OVER 40 SAMPLES
+# LO CHAIN MATCHING OVER 40 SAMPLES
 lodrv-duty: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/lodrv $(CONFIG) lodrv --corner tt --samples 40 | tee runs/lodrv_duty.txt
-
-# The same 40 samples on the schematic core and on the extracted core
-trim-reach: venv layout
-	mkdir -p runs
-	-$(SIGNOFF) sim --out build/trim_reach_sch $(CONFIG) lodrv --schematic --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach_sch.log
-	-$(SIGNOFF) sim --out build/trim_reach $(CONFIG) lodrv --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach.log
-	{ echo "== schematic core (build/trim_reach_sch)"; $(PYTHON) -m measure.trim_reach build/trim_reach_sch/spec/lodrv; \
-	  echo "== extracted core (build/trim_reach)"; $(PYTHON) -m measure.trim_reach build/trim_reach/spec/lodrv; } | tee runs/trim_reach.txt
 
 # LINEARITY AND IM2 ON TRANSISTORS
 twotone: venv layout
 	mkdir -p runs
 	-$(SIGNOFF) sim --out build/twotone $(CONFIG) twotone --corner $(CORNERS) --at range=1 | tee runs/twotone.txt
 	-$(SIGNOFF) sim --out build/twotone_cross $(CROSSINGS) twotone --corner ss_reshigh_hot --at range=1 | tee -a runs/twotone.txt
-
-# Three samples, each at code 0 and at one step of each pair, in hi at tt
-im2: venv layout
-	mkdir -p runs build/im2/spec/twotone
-	-$(SIGNOFF) sim --out build/im2_a $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0 | tee build/im2_a.txt
-	-$(SIGNOFF) sim --out build/im2_b $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0 --at code_b=1 | tee build/im2_b.txt
-	rm -rf build/im2/spec/twotone/*
-	cp -r build/im2_a/spec/twotone/* build/im2_b/spec/twotone/* build/im2/spec/twotone/
-	$(PYTHON) -m measure.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
 
 # CROSSINGS OF THE SPECIFIED RANGES
 crossings: venv layout
@@ -113,52 +97,6 @@ variants: venv layout
 	-$(SIGNOFF) sim --out build/variants_iref $(CONFIG) startup --corner $(CORNERS) --at iref_start=500e-9 | tee runs/variants.txt
 	-$(SIGNOFF) sim --out build/variants_lo $(CONFIG) startup --corner $(CORNERS) --at lo_start=500e-9 | tee -a runs/variants.txt
 	-$(SIGNOFF) sim --out build/variants_idle $(CONFIG) idle conv --corner $(CORNERS) --at range=0,1 | tee -a runs/variants.txt
-
-# REAL-NUMBER MODEL
-# The model bench runs only at the nominal sample, so the 20 samples go through the trim bench with
-# search=0, which stops at the model's untrimmed figures. One transistor two-tone is timed beside them.
-model: venv layout model-bin
-	mkdir -p runs build
-	-$(SIGNOFF) sim --out build/model_$(CORNER)_$(RANGE) $(CONFIG) trim --corner $(corner_name) --samples 20 \
-		--at range=$(range_value) --at search=0 > build/model_$(CORNER)_$(RANGE).log
-	SECONDS=0; $(SIGNOFF) sim -j 1 --out build/model_twotone_$(CORNER) $(CONFIG) twotone --corner $(corner_name) \
-		--at range=$(range_value) > build/model_twotone_$(CORNER).log || true; \
-	echo "one transistor two-tone at $(corner_name) (twotone bench, code 0, one core): $$SECONDS s" \
-		> build/model_twotone_$(CORNER).time
-	{ echo "== make model CORNER=$(CORNER) RANGE=$(RANGE): 20 samples at $(corner_name), model and quasi-static figures"; \
-	  $(PYTHON) -m measure.records build/model_$(CORNER)_$(RANGE) trim --columns $(MODEL_COLUMNS); \
-	  cat build/model_twotone_$(CORNER).time; } | tee runs/model_$(CORNER)_$(RANGE).txt
-
-# Every code of each pair captured and all 64 code pairs run on the model, at tt and slow_cold in both ranges
-iip2-trim: venv layout model-bin
-	mkdir -p runs
-	for corner in tt slow_cold; do for range in 1 0; do \
-		$(SIGNOFF) sim --out build/iip2_trim_$${corner}_$${range} $(CONFIG) trim --corner $$corner --samples 20 \
-			--at range=$$range --at search=2 > build/iip2_trim_$${corner}_$${range}.log || true; \
-	done; done
-	$(PYTHON) -m measure.trim_record build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
-		build/iip2_trim_slow_cold_0 | tee runs/iip2_trim.txt
-
-# The three samples of largest untrimmed IM2 of each iip2-trim record, on transistors at codes (0, 0),
-# (1, 0) and (0, 1), against the model
-model-im2: venv model-bin
-	mkdir -p runs
-	$(PYTHON) -m measure.model_im2 build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
-		build/iip2_trim_slow_cold_0 --jobs 8 | tee runs/model_im2.txt
-
-# Reads the records of make iip2-trim; the nominal tables come from the model bench without mismatch.
-# slow_cold in lo is left out, because most of its group swaps leave the switch tables' IF grid.
-im2-groups: venv layout model-bin
-	mkdir -p runs
-	for case in tt_1 tt_0 slow_cold_1; do corner=$${case%_*}; range=$${case##*_}; \
-		$(SIGNOFF) sim -j 1 --out build/im2_groups_nominal_$$case $(CONFIG) model --corner $$corner \
-			--at range=$$range --at compare=0 > build/im2_groups_nominal_$$case.log || true; \
-	done
-	rm -rf build/im2_groups_work
-	$(PYTHON) -m measure.im2_groups --work build/im2_groups_work --jobs 3 \
-		--case build/im2_groups_nominal_tt_1 build/iip2_trim_tt_1 \
-		--case build/im2_groups_nominal_tt_0 build/iip2_trim_tt_0 \
-		--case build/im2_groups_nominal_slow_cold_1 build/iip2_trim_slow_cold_1 | tee runs/im2_groups.txt
 
 # TESTS AND SIGN-OFF
 test: venv model-bin

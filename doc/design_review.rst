@@ -165,7 +165,7 @@ covering test or run is in the project today.
      - Edge shares and the T/2 state from the bench's own transient, grouping by the nets each device
        touches.
      - row nf_1m on the extracted core; tests of the grouping on a schematic and a flat extracted netlist
-       (tests/test_noise.py)
+       (tests/measure/test_noise.py)
      - yes
    * - R3-4
      - Nothing measured how far a pair's crossing scatters over mismatch: 11 to 13 ps of duty-error sigma
@@ -231,7 +231,7 @@ covering test or run is in the project today.
      - lowave's duty was a count of samples on an uneven time grid and had the wrong sign at code -4.
      - minor
      - Duty and offsets from the crossing phases.
-     - tests/test_lowave.py and tests/test_lodrv.py on waveforms with uneven steps
+     - tests/measure/test_lowave.py and tests/measure/test_lodrv.py on waveforms with uneven steps
      - yes
    * - R3-12
      - nf_1m cannot see the D1, D2 loss at 434 MHz, because .noise runs at the IF.

@@ -24,6 +24,14 @@ def single_tone(plot, lo, rf, settle):
     return {"gain_db": 20 * np.log10(output / rf_at_pins), "power_mw": power * 1e3, "min_vds_gm_v": least_vds}
 
 
+def figures(plot, lo, rf, rf2, settle):
+    """The conv figures of a single-tone run, or gain, IIP3 and IIP2 of a two-tone run when rf2 is given."""
+    if rf2 is None:
+        return single_tone(plot, lo, rf, settle)
+    result = two_tone(plot["time"], plot["vrf"], plot["vif"], lo, rf, rf2, settle)
+    return {"gain_db": result.gain_db, "iip3_dbm": result.iip3_dbm, "iip2_dbm": result.iip2_dbm}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", nargs="?", help="raw file (default: conv.raw, or twotone.raw with --rf2, in $SIGNOFF_DIR)")
@@ -34,15 +42,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = bench.raw_path(args.raw, "conv.raw" if args.rf2 is None else "twotone.raw")
     try:
-        plot = rawfile.last(path, "transient")
-        if args.rf2 is None:
-            figures = single_tone(plot, args.lo, args.rf, args.settle)
-        else:
-            result = two_tone(plot["time"], plot["vrf"], plot["vif"], args.lo, args.rf, args.rf2, args.settle)
-            figures = {"gain_db": result.gain_db, "iip3_dbm": result.iip3_dbm, "iip2_dbm": result.iip2_dbm}
+        result = figures(rawfile.last(path, "transient"), args.lo, args.rf, args.rf2, args.settle)
     except (rawfile.RawError, MeasureError, KeyError, OSError) as error:
         return bench.fail("conversion", error)
-    return bench.print_figures(figures)
+    return bench.print_figures(result)
 
 
 if __name__ == "__main__":

@@ -60,10 +60,6 @@ def read(path):
         blob = stream.read()
     if not blob:
         raise RawError(f"{path} is empty")
-    # The model writes text. modelfile imports this module, so it is imported here and not at the top.
-    from . import modelfile
-    if modelfile.is_model_output(blob):
-        return [modelfile.parse(blob.decode("latin-1"), path)]
     plots, offset = [], 0
     while offset < len(blob):
         if not blob[offset:].strip():

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import model_tables  # noqa: E402
+from model import model_tables  # noqa: E402
 
 LO = 431.92e6
 RF1 = 433.92e6

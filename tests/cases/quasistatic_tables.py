@@ -1,4 +1,4 @@
-"""Synthetic model tables and LO gates for the quasi-static tests, written with measure/model_tables.py.
+"""Synthetic model tables and LO gates for the quasi-static tests, written with model/model_tables.py.
 
 The polynomial set has a known answer. M1 and M2 draw I0 + a1 v + a2 v^2 + a3 v^3 and
 I0 - a1 v + a2 v^2 - a3 v^3 whatever their drains, every switch passes G (gate / VDD) (VREF - v_s)
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import model_tables
+from model import model_tables
 
 VDD = 1.8
 PERIOD = 1 / 431.92e6

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 import make_twotone
-from measure import model_im2
-from measure.model_im2 import CheckError, Phasors
+from studies import model_im2
+from studies.model_im2 import CheckError, Phasors
 
 LO, RF1, RF2 = make_twotone.LO, make_twotone.RF1, make_twotone.RF2
 

@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .bench import SimulationError
+from measure.bench import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARIES = {"verilator": ROOT / "build" / "model" / "tansy_mixer_model",

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import im2_groups
-from measure.model_tables import Gates, GmTable, LoadTable, SwitchTable
+from studies import im2_groups
+from model.model_tables import Gates, GmTable, LoadTable, SwitchTable
 
 NOMINAL = 2e-6 * cmath.exp(1j * math.radians(5))
 AXIS = cmath.exp(1j * math.radians(175))

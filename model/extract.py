@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, rawfile
-from .lowave import bits, pwl
+from measure import bench, rawfile
+from measure.lowave import bits, pwl
 from .model_tables import (GmTable, LoadTable, SwitchTable, Tables, TableError, gates_name, write_all,
                            write_gates)
 

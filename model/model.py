@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, extract, model_run, quasistatic, rawfile
-from .conversion import single_tone
+from measure import bench, rawfile
+from measure.conversion import single_tone
+from measure.spectrum import MeasureError, require_tone, two_tone, window
+from . import extract, model_run, modelfile, quasistatic
 from .model_tables import TableError, read_all, read_gates
-from .spectrum import MeasureError, require_tone, two_tone, window
 
 LO = 431.92e6
 RF1 = 433.92e6
@@ -45,7 +46,7 @@ def checked_run(folder, tables, gates_a, gates_b, name, vrf1, vrf2, stop):
     if outside:
         raise MeasureError(f"the model left its tables in {', '.join(f'{key} ({value})' for key, value in outside.items())} "
                            f"at {name}")
-    return output, rawfile.last(output, "transient")
+    return output, modelfile.read(output)
 
 
 def model_two_tone(folder, tables, gates_a, gates_b, name="twotone"):

@@ -16,10 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, rawfile
-from .im2_trim import read_run
-from .model import LO, RF1, RF2, SETTLE
-from .spectrum import MeasureError, _common_period, mean, phasor, window
+from measure import bench, rawfile
+from measure.im2 import read_run
+from measure.spectrum import MeasureError, _common_period, mean, phasor, window
+from model.model import LO, RF1, RF2, SETTLE
 
 ROOT = Path(__file__).resolve().parent.parent
 TWOTONE = ROOT / "benches" / "twotone.sp"

@@ -22,11 +22,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, extract, model, rawfile
-from .im2_trim import plot_run
+from measure import bench, rawfile
+from measure.im2 import plot_run
+from measure.spectrum import MeasureError
+from . import extract, model
 from .model import LO, RF1, RF2, SETTLE, STOP, tone_amplitude
 from .model_tables import TableError
-from .spectrum import MeasureError
 
 CODES = tuple(range(-4, 4))
 EDGES = (-4, 3)

@@ -11,11 +11,12 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 
-from . import bench, extract, model, rawfile
-from .model_tables import (TableError, read_gates, read_gm, read_load, read_nodes, read_switch, write_gates, write_gm,
+from measure import bench, rawfile
+from measure.spectrum import MeasureError
+from model import extract, model
+from model.model_tables import (TableError, read_gates, read_gm, read_load, read_nodes, read_switch, write_gates, write_gm,
                            write_load, write_nodes, write_switch)
-from .spectrum import MeasureError
-from .trim import model_point
+from model.trim import model_point
 
 DESCRIPTION = ("IM2 of each mismatch sample on the real-number model, split into offset groups, the sensitivity of "
                "each group on the nominal tables, and three levers weighed by the trim's reach against the "

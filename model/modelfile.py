@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .rawfile import Plot, RawError
+from measure.rawfile import Plot, RawError
 
 TITLE = "tansy-model-output"
 COLUMNS = ("time", "vrf", "vif", "vd1", "vd2", "vifp", "vifn")
@@ -49,7 +49,3 @@ def parse(text, path="model output"):
 def read(path):
     return parse(Path(path).read_bytes().decode("latin-1"), path)
 
-
-def is_model_output(blob):
-    """Whether the bytes of a file begin with the model's title line."""
-    return blob.split(b"\n", 1)[0].rstrip(b"\r") == TITLE.encode()

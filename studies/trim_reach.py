@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench
+from measure import bench
 
 CODES = (-4, 0, 3)
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_code_a_(?P<code>-?\d+(\.\d+)?)_sample_(?P<sample>\d+)$")

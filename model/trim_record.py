@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import bench
+from measure import bench
 from .records import collect, order
 
 CODES = tuple(range(-4, 4))

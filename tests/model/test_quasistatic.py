@@ -7,10 +7,11 @@ import numpy as np
 import pytest
 
 import quasistatic_tables as cases
-from measure import bench, model_tables, quasistatic
+from measure import bench
+from model import model_tables, quasistatic
 from measure.spectrum import dbm_200
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FREQUENCIES = {"if1": 2.0e6, "if2": 2.4e6, "im3_low": 1.6e6, "im3_high": 2.8e6, "im2": 0.4e6}
 
 
@@ -19,7 +20,7 @@ def load(folder, paths):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "measure.quasistatic", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "model.quasistatic", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from measure import trim_reach
+from studies import trim_reach
 
 
 def write_runs(folder, offsets, step=2.0, slew=0.05, skip=None):

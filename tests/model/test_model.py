@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 import model_polynomial as poly
-from measure import bench, model_run, model_tables, modelfile, rawfile
+from measure import bench, conversion, rawfile
+from model import model_run, model_tables, modelfile
 from measure.spectrum import MeasureError, two_tone
 
 ROOT = model_run.ROOT
@@ -34,7 +35,7 @@ def run(folder, tables, name, simulator="verilator", f1=poly.RF1, f2=poly.RF2, v
 
 
 def measured(path, rf1=poly.RF1, rf2=poly.RF2):
-    plot = rawfile.last(path, "transient")
+    plot = modelfile.read(path)
     return two_tone(plot["time"], plot["vrf"], plot["vif"], poly.LO, rf1, rf2, SETTLE)
 
 
@@ -115,7 +116,7 @@ def test_clamped_load_is_counted(built, tables, tmp_path):
 
 def test_icarus_agrees_with_verilator(short_run, tables, tmp_path):
     out = run(tmp_path, tables, "short", simulator="icarus", stop=SHORT)
-    icarus, verilator = rawfile.last(out), rawfile.last(short_run)
+    icarus, verilator = modelfile.read(out), modelfile.read(short_run)
     assert icarus.data.shape == verilator.data.shape
     assert np.allclose(icarus.data, verilator.data, rtol=0, atol=1e-9)
 
@@ -231,7 +232,7 @@ def not_finite(lines):
 def test_faulty_output_fails(short_run, tmp_path, change):
     rewrite(short_run, tmp_path / "bad.out", change)
     with pytest.raises(rawfile.RawError):
-        rawfile.read(tmp_path / "bad.out")
+        modelfile.read(tmp_path / "bad.out")
 
 
 def test_output_reads_as_a_transient_plot(short_run):
@@ -242,11 +243,7 @@ def test_output_reads_as_a_transient_plot(short_run):
 
 
 def test_conversion_reads_model_output(two_tone_run):
-    result = subprocess.run([sys.executable, "-m", "measure.conversion", str(two_tone_run), "--lo", str(poly.LO),
-                             "--rf", str(poly.RF1), "--rf2", str(poly.RF2)], cwd=ROOT, capture_output=True, text=True,
-                            timeout=120)
-    assert result.returncode == 0, result.stderr
-    figures = bench.parse_figures(result.stdout)
+    figures = conversion.figures(modelfile.read(two_tone_run), poly.LO, poly.RF1, poly.RF2, SETTLE)
     expected = poly.expected()
     for name in ("gain_db", "iip3_dbm", "iip2_dbm"):
         assert figures[name] == pytest.approx(expected[name], abs=0.1)

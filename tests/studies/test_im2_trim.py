@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import make_twotone
-from measure import im2_trim
+from studies import im2_trim
 from measure.spectrum import MeasureError
 
 LO, RF1, RF2 = make_twotone.LO, make_twotone.RF1, make_twotone.RF2

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench
+from measure import bench
 
 SAMPLE = re.compile(r"sample_(\d+)")
 

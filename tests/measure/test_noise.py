@@ -93,7 +93,7 @@ def test_switch_groups_follow_equation_12():
 
 # GROUPING BY NETS
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).resolve().parents[1] / "cases"
 
 
 def frozen_on(folder, netlist):

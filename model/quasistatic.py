@@ -13,9 +13,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bench
+from measure import bench
+from measure.spectrum import dbm_200
 from .model_tables import TableError, read_all, read_gates
-from .spectrum import dbm_200
 
 LO = 431.92e6
 RF1 = 433.92e6
@@ -291,7 +291,7 @@ def coefficients(tables, gates_a, gates_b, if_levels=None):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m measure.quasistatic", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m model.quasistatic", description=__doc__.splitlines()[0])
     parser.add_argument("tables", help="folder of gm.tab, switch_*.tab, load.tab and nodes.tab")
     parser.add_argument("gates_a", help="gates file of pair A")
     parser.add_argument("gates_b", help="gates file of pair B")

@@ -1,0 +1,40 @@
+# DESIGN STUDIES
+# Each writes its record into runs/. No sign-off row reads them.
+
+# The same 40 samples on the schematic core and on the extracted core
+trim-reach: venv layout
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/trim_reach_sch $(CONFIG) lodrv --schematic --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach_sch.log
+	-$(SIGNOFF) sim --out build/trim_reach $(CONFIG) lodrv --corner tt --samples 40 --at code_a=-4,0,3 > build/trim_reach.log
+	{ echo "== schematic core (build/trim_reach_sch)"; $(PYTHON) -m studies.trim_reach build/trim_reach_sch/spec/lodrv; \
+	  echo "== extracted core (build/trim_reach)"; $(PYTHON) -m studies.trim_reach build/trim_reach/spec/lodrv; } | tee runs/trim_reach.txt
+
+# Three samples, each at code 0 and at one step of each pair, in hi at tt
+im2: venv layout
+	mkdir -p runs build/im2/spec/twotone
+	-$(SIGNOFF) sim --out build/im2_a $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0,1 --at code_b=0 | tee build/im2_a.txt
+	-$(SIGNOFF) sim --out build/im2_b $(CONFIG) twotone --corner tt --samples 3 --at range=1 --at code_a=0 --at code_b=1 | tee build/im2_b.txt
+	rm -rf build/im2/spec/twotone/*
+	cp -r build/im2_a/spec/twotone/* build/im2_b/spec/twotone/* build/im2/spec/twotone/
+	$(PYTHON) -m studies.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
+
+# The three samples of largest untrimmed IM2 of each iip2-trim record, on transistors at codes (0, 0),
+# (1, 0) and (0, 1), against the model
+model-im2: venv model-bin
+	mkdir -p runs
+	$(PYTHON) -m studies.model_im2 build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
+		build/iip2_trim_slow_cold_0 --jobs 8 | tee runs/model_im2.txt
+
+# Reads the records of make iip2-trim; the nominal tables come from the model bench without mismatch.
+# slow_cold in lo is left out, because most of its group swaps leave the switch tables' IF grid.
+im2-groups: venv layout model-bin
+	mkdir -p runs
+	for case in tt_1 tt_0 slow_cold_1; do corner=$${case%_*}; range=$${case##*_}; \
+		$(SIGNOFF) sim -j 1 --out build/im2_groups_nominal_$$case $(CONFIG) model --corner $$corner \
+			--at range=$$range --at compare=0 > build/im2_groups_nominal_$$case.log || true; \
+	done
+	rm -rf build/im2_groups_work
+	$(PYTHON) -m studies.im2_groups --work build/im2_groups_work --jobs 3 \
+		--case build/im2_groups_nominal_tt_1 build/iip2_trim_tt_1 \
+		--case build/im2_groups_nominal_tt_0 build/iip2_trim_tt_0 \
+		--case build/im2_groups_nominal_slow_cold_1 build/iip2_trim_slow_cold_1 | tee runs/im2_groups.txt

@@ -268,7 +268,7 @@ of Noise and Nonlinearity Modeling of Active Mixers for Fast and Accurate Estima
 tabulated against the two drain levels. The switch and load currents are tables too. Every table is
 read through Catmull-Rom cubics and clamped at its ends, and a run that leaves a table stops the bench.
 
-measure/extract.py makes the tables at the bench's own corner and mismatch sample, through
+model/extract.py makes the tables at the bench's own corner and mismatch sample, through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
 - The core and the load are instantiated alone, in tansy_mixer's order, so the kit draws the same
@@ -285,13 +285,13 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   period of the four gates for each code, averaged over seven periods after each step has settled.
 
 The model's two-tone (433.92 and 434.32 MHz, -30 dBm available per tone) is read by
-measure/conversion.py, the script that reads transistor runs. measure/quasistatic.py reads the same
+measure/conversion.py, the script that reads transistor runs. model/quasistatic.py reads the same
 tables the classic way, with D1 and D2 solved at DC in each frozen LO state and the coefficients
 weighted over the period by equations 19 to 21 and 26 to 27. It prints qs_ figures beside the model's,
 and the number of LO states in which no DC state exists inside the tables, which is where the crossing
 forces the quasi-static reading off the circuit.
 
-The trim bench (measure/trim.py) extracts the gates at codes -4, 0 and +3 of each pair, takes each
+The trim bench (model/trim.py) extracts the gates at codes -4, 0 and +3 of each pair, takes each
 pair's IM2 per code from the chord between -4 and +3, picks the code pair whose linear prediction leaves
 the least IM2, and confirms it with a driver transient at that joint code and a model run on its gates,
 searching again when the confirmed IIP2 falls more than 3 dB short of the prediction.
@@ -318,7 +318,15 @@ and explicit wires, into build/layout. `make core` builds it and signs it off.
 
 ### Verification
 
-Every bench is a plain ngspice deck or a short command under benches/ and measure/. signoff runs them
+The sources are kept in four places. circuits/ holds the subcircuits and benches/ the ngspice decks.
+measure/ holds what the benches' post scripts and commands read: raw files, spectra, conversion, IM2
+phasors, noise, LO waveforms, loop and start-up. model/ holds the real-number model, both its
+SystemVerilog and its Python (table extraction, model runs and their output files, the quasi-static
+reading, the trim search and its record). studies/ holds the design studies that no sign-off row reads,
+each with its make target in studies/studies.mk and its record under runs/. The tests under tests/
+follow the same split.
+
+Every bench is a plain ngspice deck or a short command under benches/, measure/ and model/. signoff runs them
 at the three corners of the lock: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and
 fast_hot (ff, 1.98 V, 85 C, res and cap low). benches/crossings.toml holds four more corners, all at
 85 C and 1.62 V: ss with res low, ff with res high, ss with res high and ff with res low.
