@@ -340,3 +340,11 @@ Model and trim search
   line through the other codes, and a scratch capture after 1.2 us in place of 250 ns left the +1 and -1
   steps still unequal. Not fixed: the check needs a larger step per code (the sized trim) or finer time
   steps on both sides, and it stays open in signoff/pending.
+- **Model IF offset read over part of an IF period.** With no mismatch the model gave an IF offset of
+  -1.32 mV at tt hi where the transistors give 0.001 mV, and it stayed there with both pairs' gates made
+  exactly symmetric, with symmetric switch tables and with equal D1 and D2 capacitances. The offset was
+  the plain mean of the IF from 0.3 us to the end of the run at 5.35 us, which holds a twentieth of an IF
+  period more than the 5 us of whole periods, and the 2 MHz tones biased it. The same mean made the
+  IF offsets of make iip2-trim 1.2 to 2.9 mV off the transistors' in every sample of the old
+  model-im2 record (runs/model_im2_codes.txt). The model bench and the trim bench now take the IF levels
+  over the whole periods of the IF beat, which gives -0.001 mV on the same run.

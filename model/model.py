@@ -13,7 +13,8 @@ import numpy as np
 
 from measure import bench, rawfile
 from measure.conversion import single_tone
-from measure.spectrum import MeasureError, require_tone, two_tone, window
+from measure.im2 import plot_run
+from measure.spectrum import MeasureError, _common_period, mean, require_tone, two_tone, window
 from . import extract, model_run, modelfile, quasistatic
 from .model_tables import TableError, read_all, read_gates
 
@@ -55,8 +56,15 @@ def model_two_tone(folder, tables, gates_a, gates_b, name="twotone"):
     _, plot = checked_run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, STOP)
     result = two_tone(plot["time"], plot["vrf"], plot["vif"], LO, RF1, RF2, SETTLE)
     inside = plot["time"] >= SETTLE
-    levels = (float(np.mean(plot["vifp"][inside])), float(np.mean(plot["vifn"][inside])))
-    return result, levels, (float(np.min(plot["vd1"][inside])), float(np.min(plot["vd2"][inside]))), plot
+    return result, if_levels(plot), (float(np.min(plot["vd1"][inside])), float(np.min(plot["vd2"][inside]))), plot
+
+
+def if_levels(plot):
+    """Mean IFP and IFN levels over the whole periods of the two-tone's IF beat after SETTLE. A plain mean
+    to the end of the run takes a part of an IF period, which the tones bias by a millivolt or more."""
+    time = plot["time"]
+    start, stop = window(time, SETTLE, _common_period(RF1 - LO, RF2 - LO))
+    return float(mean(time, plot["vifp"], start, stop)), float(mean(time, plot["vifn"], start, stop))
 
 
 def model_gain(folder, tables, gates_a, gates_b, name="conv"):
@@ -114,10 +122,13 @@ def run_bench(folder, settings, compare):
     timing.add("extract_s", start)
 
     start = time.perf_counter()
-    result, if_levels, model_drains, _ = model_two_tone(folder, folder / "tables", gates_a, gates_b)
+    result, if_levels, model_drains, plot = model_two_tone(folder, folder / "tables", gates_a, gates_b)
     timing.add("model_s", start)
     figures.update(gain_db=model_gain(folder, folder / "tables", gates_a, gates_b), twotone_gain_db=result.gain_db,
                    iip3_dbm=result.iip3_dbm, iip2_dbm=result.iip2_dbm)
+    im2 = plot_run(plot, LO, RF1, RF2, SETTLE).im2
+    figures.update(im2_re_uv=im2.real * 1e6, im2_im_uv=im2.imag * 1e6,
+                   if_offset_mv=(if_levels[0] - if_levels[1]) * 1e3)
 
     static = quasistatic.coefficients(read_all(folder / "tables"), read_gates(gates_a), read_gates(gates_b), if_levels)
     figures.update(qs_gain_db=static.gain_db, qs_iip3_dbm=static.iip3_dbm, qs_iip2_dbm=static.iip2_dbm,

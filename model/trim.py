@@ -48,9 +48,9 @@ def model_point(folder, tables, gates_a, gates_b, name):
     amplitude = tone_amplitude()
     output, plot = model.checked_run(folder, tables, gates_a, gates_b, name, amplitude, amplitude, STOP)
     run = plot_run(plot, LO, RF1, RF2, SETTLE)
-    inside = plot["time"] >= SETTLE
+    levels = model.if_levels(plot)
     output.unlink()
-    return Point(run.im2, run.iip2_dbm(), float(np.mean(plot["vif"][inside])) * 1e3), run
+    return Point(run.im2, run.iip2_dbm(), (levels[0] - levels[1]) * 1e3), run
 
 
 def fit(points):

@@ -1,4 +1,9 @@
-"""The model's untrimmed IM2 and IM2 per code against transistor two-tone runs of the same mismatch samples."""
+"""The model's untrimmed IM2, and its IM2 per code, against transistor two-tone runs of the same mismatch samples.
+
+With --untrimmed the folders are those of `signoff sim ... trim --at search=0`, whose figures hold the
+model's IM2 phasor at code 0, and only code 0 runs on transistors. Without it they are those of
+`--at search=2` (make iip2-trim), whose grid.csv holds every code pair.
+"""
 
 import argparse
 import cmath
@@ -552,11 +557,126 @@ def summary(results, spreads):
     return lines
 
 
+# UNTRIMMED IM2 ALONE
+
+UNTRIMMED_FIGURES = ("im2_re_uv", "im2_im_uv", "iip2_dbm", "if_offset_mv")
+
+
+@dataclass
+class Untrimmed:
+    sample: int
+    place: Path      # the trim run folder of the sample
+    im2: complex     # the model's IM2 at code 0, volts
+    iip2_dbm: float
+    offset_mv: float
+    runs: Path       # folder holding this sample's transistor run
+
+
+def read_untrimmed(place):
+    """The model's figures at code 0 from a trim run at search=0."""
+    log = Path(place) / "command.log"
+    if not log.is_file():
+        raise CheckError(f"{log} is missing")
+    figures = bench.parse_figures(log.read_text())
+    missing = [name for name in UNTRIMMED_FIGURES if name not in figures]
+    if missing:
+        raise CheckError(f"{log} holds no {', '.join(missing)}; the run failed or is not a trim run at search=0")
+    values = [figures[name] for name in UNTRIMMED_FIGURES]
+    if not all(map(math.isfinite, values)):
+        raise CheckError(f"{log} holds a figure that is not finite")
+    return complex(values[0], values[1]) * 1e-6, values[2], values[3]
+
+
+def choose_untrimmed(folder, expected, count, out):
+    """The samples of one search=0 trim folder with the largest untrimmed IM2 on the model."""
+    places = sample_folders(folder, expected)
+    found = {sample: read_untrimmed(place) for sample, place in places.items()}
+    picked = largest({sample: values[0] for sample, values in found.items()}, count)
+    return [Untrimmed(sample, places[sample], *found[sample], Path(out) / Path(folder).name / places[sample].name)
+            for sample in picked]
+
+
+def untrimmed_jobs(folder, chosen):
+    init = spiceinit(folder)
+    jobs = []
+    for one in chosen:
+        header, cells = one.place / "header.spice", one.place / "cells.spice"
+        for path in (header, cells):
+            if not path.is_file():
+                raise CheckError(f"{path} is missing")
+        inputs = (header, cells, init, ROOT / "circuits" / "tansy_mixer.spice")
+        jobs.append(Job(one.runs / state_name((0, 0)), twotone_deck(header, cells, 0, 0), init, inputs))
+    return jobs
+
+
+def untrimmed_report(one):
+    """Lines comparing one sample's IM2 at code 0, and whether the model lies within the band."""
+    transistor = read_transistor(one.runs / state_name((0, 0)))
+    error_db, error_deg = polar(one.im2 / transistor.im2)
+    within = inside(error_db, error_deg)
+    line = (f"{one.sample:6d}  {show(transistor.im2)}  {show(one.im2)}  {show_ratio(error_db, error_deg, '+')}  "
+            f"{transistor.iip2_dbm:7.2f} {one.iip2_dbm:7.2f} dBm  {transistor.offset_mv:8.3f} {one.offset_mv:8.3f} mV  "
+            f"{verdict(within)}")
+    return within, line
+
+
+UNTRIMMED_HEADER = (f"{'sample':>6s}  {'transistor IM2':>23s}  {'model IM2':>23s}  {'model / transistor':>20s}  "
+                    f"{'IIP2 tr., model':>19s}  {'IF offset tr., model':>23s}")
+
+
+def run_jobs(jobs, count):
+    """Runs the transistor decks, count at once. Prints one line a job and returns the failures."""
+    with ThreadPoolExecutor(max_workers=max(1, count)) as pool:
+        futures = [(job, pool.submit(run_job, job)) for job in jobs]
+    broken = []
+    for job, future in futures:
+        try:
+            outcome = future.result()
+        except (bench.SimulationError, OSError) as error:
+            broken.append(f"{job.folder}: {error}")
+            continue
+        print(f"  {job.folder}: " + ("reused, its inputs unchanged" if outcome == "reused" else f"ran in {outcome:.0f} s"))
+    return broken
+
+
+def main_untrimmed(args):
+    try:
+        chosen = {folder: choose_untrimmed(folder, args.samples, args.choose, args.out) for folder in args.folders}
+        jobs = [job for folder in args.folders for job in untrimmed_jobs(folder, chosen[folder])]
+    except (CheckError, OSError) as error:
+        return bench.fail("model_im2", error)
+    print(f"transistor runs at code 0, {max(1, args.jobs)} at once, largest time step {step_label(None)}:")
+    broken = run_jobs(jobs, args.jobs)
+    readable = (CheckError, MeasureError, rawfile.RawError, KeyError, OSError)
+    agreed, total = 0, 0
+    for folder in args.folders:
+        first = chosen[folder][0]
+        match = SAMPLE_FOLDER.match(first.place.name)
+        print(f"\n== {folder} ({match['corner']}, range {float(match['range']):g}): samples "
+              f"{', '.join(str(one.sample) for one in chosen[folder])} of {args.samples}, the largest untrimmed |IM2| "
+              f"on the model first")
+        print(UNTRIMMED_HEADER)
+        for one in chosen[folder]:
+            try:
+                within, line = untrimmed_report(one)
+            except readable as error:
+                broken.append(f"sample {one.sample} of {folder}: {error}")
+                continue
+            agreed += within
+            total += 1
+            print(line)
+    print(f"\n== summary: the model's untrimmed IM2 within {BAND_DB:g} dB and {BAND_DEG:g} deg of the transistors' "
+          f"in {agreed} of {total} samples")
+    if broken:
+        return bench.fail("model_im2", "no comparison for " + "; ".join(broken))
+    return 0
+
+
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folders", nargs="+", help="--out folders of `signoff sim ... trim --at search=2`")
+    parser.add_argument("folders", nargs="+", help="--out folders of `signoff sim ... trim --at search=2` (or 0 with --untrimmed)")
     parser.add_argument("--out", default="build/model_im2", help="folder of the transistor runs")
     parser.add_argument("--jobs", type=int, default=2, help="transistor runs at once")
     parser.add_argument("--samples", type=int, default=20, help="samples that each folder must hold")
@@ -567,7 +687,11 @@ def main(argv=None):
                         help="also run the first chosen sample of each folder at this largest time step (s)")
     parser.add_argument("--span", type=int, nargs=2, default=[0, 1], metavar=("LOW", "HIGH"),
                         help="codes of each pair between which the IM2 per code is taken (default 0 1)")
+    parser.add_argument("--untrimmed", action="store_true",
+                        help="compare the untrimmed IM2 alone, on folders of `signoff sim ... trim --at search=0`")
     args = parser.parse_args(argv)
+    if args.untrimmed:
+        return main_untrimmed(args)
     try:
         if args.repeat_step is not None and args.repeat_step == (args.max_step or deck_step()):
             raise CheckError("the repeat must use another time step than the runs it repeats")
@@ -578,18 +702,9 @@ def main(argv=None):
     except (CheckError, OSError) as error:
         return bench.fail("model_im2", error)
 
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = [(job, pool.submit(run_job, job)) for job in jobs]
-    broken = []
     print(f"transistor runs, {max(1, args.jobs)} at once, largest time step {step_label(args.max_step)}, "
           f"IM2 per code from code {span[0]:+d} to {span[1]:+d} of each pair:")
-    for job, future in futures:
-        try:
-            outcome = future.result()
-        except (bench.SimulationError, OSError) as error:
-            broken.append(f"{job.folder}: {error}")
-            continue
-        print(f"  {job.folder}: " + ("reused, its inputs unchanged" if outcome == "reused" else f"ran in {outcome:.0f} s"))
+    broken = run_jobs(jobs, args.jobs)
 
     results, spreads = [], {}
     readable = (CheckError, MeasureError, rawfile.RawError, KeyError, OSError)

@@ -18,12 +18,23 @@ im2: venv layout
 	cp -r build/im2_a/spec/twotone/* build/im2_b/spec/twotone/* build/im2/spec/twotone/
 	$(PYTHON) -m studies.im2_trim build/im2/spec/twotone $(TONES) | tee runs/im2_trim.txt
 
+# The model's untrimmed IM2 at tt and slow_cold in both ranges over 20 samples, and the three samples of
+# largest untrimmed IM2 of each on transistors at code 0
+model-im2: venv layout model-bin
+	mkdir -p runs
+	for corner in tt slow_cold; do for range in 1 0; do \
+		$(SIGNOFF) sim --out build/model_im2_$${corner}_$${range} $(CONFIG) trim --corner $$corner --samples 20 \
+			--at range=$$range --at search=0 > build/model_im2_$${corner}_$${range}.log || true; \
+	done; done
+	$(PYTHON) -m studies.model_im2 --untrimmed build/model_im2_tt_1 build/model_im2_tt_0 build/model_im2_slow_cold_1 \
+		build/model_im2_slow_cold_0 --jobs 8 | tee runs/model_im2.txt
+
 # The three samples of largest untrimmed IM2 of each iip2-trim record, on transistors at codes (0, 0),
 # (1, 0) and (0, 1), against the model
-model-im2: venv model-bin
+model-im2-codes: venv model-bin
 	mkdir -p runs
 	$(PYTHON) -m studies.model_im2 build/iip2_trim_tt_1 build/iip2_trim_tt_0 build/iip2_trim_slow_cold_1 \
-		build/iip2_trim_slow_cold_0 --jobs 8 | tee runs/model_im2.txt
+		build/iip2_trim_slow_cold_0 --jobs 8 | tee runs/model_im2_codes.txt
 
 # Reads the records of make iip2-trim; the nominal tables come from the model bench without mismatch.
 # slow_cold in lo is left out, because most of its group swaps leave the switch tables' IF grid.

@@ -231,3 +231,44 @@ def test_missing_transistor_run_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(model_im2, "run_job", lambda job: (_ for _ in ()).throw(model_im2.bench.SimulationError("no ngspice")))
     assert model_im2.main([str(trim), "--out", str(tmp_path / "runs"), "--samples", "3"]) != 0
     assert "summary" not in capsys.readouterr().out
+
+
+# UNTRIMMED IM2 ALONE
+
+def untrimmed_folder(root, samples, base=at(80e-6, 175), figures=None):
+    for sample in range(1, samples + 1):
+        place = root / "spec" / "trim" / f"tt_range_1.0_search_0.0_sample_{sample}"
+        place.mkdir(parents=True)
+        im2 = base * sample * 1e6
+        lines = figures if figures is not None else [f"im2_re_uv = {im2.real:.9g}", f"im2_im_uv = {im2.imag:.9g}",
+                                                    f"iip2_dbm = {40 - sample}", "if_offset_mv = 1.5"]
+        (place / "command.log").write_text("model: real-number model\n" + "\n".join(lines) + "\n")
+        (place / "header.spice").write_text(f"* tt\n.option seed={sample}\n.param vdd=1.8\n.param range=1.0\n")
+        (place / "cells.spice").write_text("* cells\n")
+    (root / "spice").mkdir(exist_ok=True)
+    (root / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    return root
+
+
+def test_untrimmed_check_on_finished_runs(tmp_path, capsys):
+    trim = untrimmed_folder(tmp_path / "trim", 4)
+    chosen = model_im2.choose_untrimmed(trim, 4, 3, tmp_path / "runs")
+    assert [one.sample for one in chosen] == [4, 3, 2]
+    jobs = model_im2.untrimmed_jobs(trim, chosen)
+    assert [job.folder.name for job in jobs] == ["code_0_0"] * 3
+    # the transistors see sample 4 at 2 dB more and sample 3 at 10 deg more than the model
+    seen = {4: 10 ** (2 / 20), 3: at(1.0, 10), 2: 1.0}
+    for job, one in zip(jobs, chosen):
+        write_run(job.folder, one.im2 * seen[one.sample])
+        (job.folder / "inputs.sha256").write_text(job.stamp() + "\n")
+    assert model_im2.main([str(trim), "--untrimmed", "--out", str(tmp_path / "runs"), "--samples", "4"]) == 0
+    text = capsys.readouterr().out
+    assert text.count("reused, its inputs unchanged") == 3
+    assert "within 1.2 dB and 8 deg of the transistors' in 1 of 3 samples" in text
+    assert text.count("outside") == 2
+
+
+def test_untrimmed_needs_the_model_phasor(tmp_path, capsys):
+    trim = untrimmed_folder(tmp_path / "trim", 3, figures=["iip2_dbm = 40", "if_offset_mv = 1.5"])
+    assert model_im2.main([str(trim), "--untrimmed", "--out", str(tmp_path / "runs"), "--samples", "3"]) != 0
+    assert "im2_re_uv" in capsys.readouterr().err
