@@ -18,7 +18,7 @@ corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),
 MODEL_COLUMNS := gain_db,iip3_dbm,iip2_dbm,qs_gain_db,qs_iip3_dbm,qs_iip2_dbm,qs_unsolved,extract_s,model_s
 
 .PHONY: all venv layout core layout-picture typ corners noise lowave lodrv-duty trim-reach twotone im2 crossings variants \
-	model iip2-trim model-im2 im2-groups test check clean
+	model iip2-trim model-im2 im2-groups gate-level test check clean
 
 all: check
 

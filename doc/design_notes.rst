@@ -340,3 +340,14 @@ Model and trim search
   line through the other codes, and a scratch capture after 1.2 us in place of 250 ns left the +1 and -1
   steps still unequal. Not fixed: the check needs a larger step per code (the sized trim) or finer time
   steps on both sides, and it stays open in signoff/pending.
+
+Gate level study
+----------------
+
+- **PWL gate sources ran nine times longer.** The first decks of ``make gate-level`` drove the four gates
+  from periodic PWL sources of the captured 256 points a period. ngspice puts a breakpoint on every PWL
+  point, about every 9 ps, and cut its step to about 2 ps after each one, so 0.1 us took 36 s and 48,542
+  time points at tt hi. The gates are now behavioural sources that read the same points as a function of
+  the LO phase (``pwl`` of ``time*flo - floor(time*flo)``), which set no breakpoints. The same 0.1 us took
+  4 s in 5,008 points at the 20 ps step of benches/twotone.sp, and the source matched the gate file within
+  0.5 uV at every time point.

@@ -38,3 +38,16 @@ im2-groups: venv layout model-bin
 		--case build/im2_groups_nominal_tt_1 build/iip2_trim_tt_1 \
 		--case build/im2_groups_nominal_tt_0 build/iip2_trim_tt_0 \
 		--case build/im2_groups_nominal_slow_cold_1 build/iip2_trim_slow_cold_1 | tee runs/im2_groups.txt
+
+# Controlled sources at the quad's gates: the driver's own gate waveforms at code 0, moved to lower high
+# levels, with and without a slowed LOAP fall, on transistors and on the model, at tt and slow_cold in
+# both ranges. The model bench gives each corner's gates, tables and kit header.
+GATE_JOBS ?= 3
+gate-level: venv layout model-bin
+	mkdir -p runs
+	rm -rf build/gate_level_model
+	-$(SIGNOFF) sim -j $(GATE_JOBS) --out build/gate_level_model $(CONFIG) model --corner tt,slow_cold \
+		--at range=0,1 --at compare=0 > build/gate_level_model.log
+	$(PYTHON) -m studies.gate_level build/gate_level_model --work build/gate_level --jobs $(GATE_JOBS) \
+		> build/gate_level.txt
+	mv build/gate_level.txt runs/gate_level.txt

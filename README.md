@@ -159,6 +159,7 @@ Other targets, each of which writes its record into runs/:
 | `make iip2-trim` | all 64 code pairs of 20 samples on the model at tt and slow_cold in both ranges, IIP2 before and after, and how linear each pair's IM2 is over its codes |
 | `make model-im2` | transistor two-tones on the three samples of largest untrimmed IM2 in each range at tt and slow_cold, against the model |
 | `make im2-groups` | each sample's untrimmed IM2 split by offset group on the model, each group's sensitivity and sigma, and three levers weighed |
+| `make gate-level` | controlled sources at the quad's gates (a study, not a circuit of the IP): the driver's gates at code 0 moved to lower high levels, with and without a slowed LOAP fall, on transistors and on the model at tt and slow_cold in both ranges; the untrimmed IM2, the trim's authority, the switch margins and the chosen level |
 
 ## Tools
 
