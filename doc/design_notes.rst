@@ -351,3 +351,16 @@ Gate level study
   the LO phase (``pwl`` of ``time*flo - floor(time*flo)``), which set no breakpoints. The same 0.1 us took
   4 s in 5,008 points at the 20 ps step of benches/twotone.sp, and the source matched the gate file within
   0.5 uV at every time point.
+- **Headroom and switch margin read under the two-tone swing.** The first reading took the least Vds
+  of M1 and M2 and the switch margin from the two-tone runs themselves. Two tones of -30 dBm swing M1
+  much further than conv's single tone of -40 dBm, so at slow_cold hi M1 read 0.081 V with the gates at
+  VDD against the headroom row's 0.154 V, and every window of levels failed the 0.1 V floor. The same
+  swing took the switches' least Vds under their Vdsat at the upper levels. The study now runs the base
+  gates of every level again under conv's drive (1.3 us) and reads the headroom floor and the switch
+  margins there, and it prints the two-tone margin beside them.
+- **Model outside its switch tables at slow_cold lo.** From 75 mV below VDD down, every model run at
+  slow_cold lo left the switch tables and stopped. A scratch model run at 75 mV below put IFP between
+  0.670 and 1.160 V against the tables' IF grid of 0.672 to 1.152 V (the operating point +-0.24 V of
+  model/extract.py), because the gain rises as the level falls and the -30 dBm two-tone swing grows with
+  it. Not fixed here: the model's lo-range figures at slow_cold stop at 50 mV below VDD, and a wider IF
+  span of the extraction would be needed to follow the transistors there.

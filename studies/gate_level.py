@@ -18,7 +18,7 @@ import numpy as np
 
 from measure import bench, rawfile
 from measure.im2 import plot_run
-from measure.spectrum import MeasureError, two_tone, window
+from measure.spectrum import MeasureError, require_tone, two_tone, window
 from model import model as model_bench
 from model.extract import ExtractError, gate_files, top_capacitors
 from model.model_tables import Gates, TableError, read_gates, write_gates
@@ -26,6 +26,7 @@ from model.model_tables import Gates, TableError, read_gates, write_gates
 ROOT = Path(__file__).resolve().parent.parent
 LO, RF1, RF2 = model_bench.LO, model_bench.RF1, model_bench.RF2
 SETTLE, STOP = model_bench.SETTLE, model_bench.STOP
+CONV_STOP = 1.3e-6
 TRANSISTOR_OFFSETS = (0, 50, 100, 150, 200, 250, 300)  # mV below VDD
 MODEL_STEP = 25  # mV
 SLOWING = 4.0
@@ -35,7 +36,7 @@ HEADROOM = 0.1  # V, least Vds of M1 and M2
 FLAT = 0.95  # share of the swing above which a gate counts as flat on
 SMALL_SIGNAL = ("vth", "gm", "gmbs", "gds")
 CANDIDATE_STEP = 5  # mV
-VARIANTS = ("base", "slow")
+VARIANTS = ("base", "slow")  # conv runs the base gates under conv's drive, on transistors only
 SWITCHES = {"loap": ("d1", "ifp"), "loan": ("d1", "ifn"), "lobp": ("d2", "ifn"), "lobn": ("d2", "ifp")}
 RUN_FOLDER = re.compile(r"^(?P<corner>.+?)_compare_[-\d.]+_range_(?P<range>[-\d.]+)$")
 TIMEOUT = 3600
@@ -176,15 +177,21 @@ def phase_source(name, node, wave, frequency):
     return "\n".join(lines)
 
 
-def transistor_deck(case, waves, fingers, title):
-    """Two-tone deck of tansy_core and tansy_load with the four gates driven from waves."""
+CONV_TONES = """* ONE RF TONE AT LO + 2 MHZ, -40 DBM AVAILABLE FROM 200 OHM DIFFERENTIAL, AS IN CONV
+Vrfp rfp_src 0 sin(0 {half:.9g} {frequency:.9g} 0 0 0)
+Vrfn rfn_src 0 sin(0 {half:.9g} {frequency:.9g} 0 0 180)"""
+
+
+def transistor_deck(case, waves, fingers, title, drive="twotone"):
+    """Deck of tansy_core and tansy_load with the four gates driven from waves, under the two tones of
+    benches/twotone.sp or the single tone and length of benches/conv.sp."""
     tone = model_bench.tone_amplitude()
     sources = "\n".join(phase_source(f"Bg{net[2:]}", net, wave, LO) for net, wave in waves.items())
     vectors = device_vectors(fingers)
     saved = " ".join(vectors.values())
     lets = "\n".join(f"let {name} = {parameter}" for name, parameter in vectors.items())
     written = " ".join(vectors)
-    return f"""{title}
+    text = f"""{title}
 .include {case.header}
 .include {case.cells}
 
@@ -235,6 +242,13 @@ write gate_level.raw time vif vrf ifp ifn d1 d2 vds_m1 vds_m2 {written}
 .endc
 .end
 """
+    if drive == "twotone":
+        return text
+    if drive != "conv":
+        raise StudyError(f"no drive {drive!r}")
+    tones = text[text.index("* TWO RF TONES"):text.index("Rrfp rfp_src")]
+    single = CONV_TONES.format(half=model_bench.tone_amplitude(model_bench.CONV_DBM) / 2, frequency=RF1) + "\n"
+    return text.replace(tones, single).replace(f".tran 20p {STOP:.6g} 0 20p", f".tran 20p {CONV_STOP:.6g} 0 20p")
 
 
 # READING A RUN
@@ -276,16 +290,11 @@ def drive_figures(plot, waves, source, names):
     return figures, inside
 
 
-def read_transistor(path, waves, fingers):
-    """Figures of one transistor run, from its raw file. Per switch, over the flat part of its on half:
-    Vds less Vdsat (BSIM4) as a mean over the run and at its least, Vds less (Vgs - Vth), and the share
-    gds / (gm + gmbs + gds) by which its source (D1 or D2) follows its drain (the IF) at a fixed current."""
-    plot = rawfile.last(path, "transient")
-    names = {"d1": "d1", "d2": "d2", "ifp": "ifp", "ifn": "ifn"}
-    figures, inside = drive_figures(plot, waves, path, names)
+def switch_figures(plot, waves, fingers, inside, path):
+    """Per switch, over the flat part of its on half: Vds less Vdsat (BSIM4) as a mean over the run and at
+    its least, Vds less (Vgs - Vth), and the share gds / (gm + gmbs + gds) by which its source (D1 or D2)
+    follows its drain (the IF) at a fixed current. The worst switch of each."""
     times = vector(plot, "time", path)
-    figures["vds_gm_min_v"] = float(min(np.min(vector(plot, "vds_m1", path)[inside]),
-                                         np.min(vector(plot, "vds_m2", path)[inside])))
     rest, least, square, follow = {}, {}, {}, {}
     for gate, (drain, if_node) in SWITCHES.items():
         flat = inside & flat_mask(times, waves[gate], 1 / LO)
@@ -300,10 +309,34 @@ def read_transistor(path, waves, fingers):
                                np.append(waves[gate], waves[gate][0]))
         square[gate] = float(np.mean(vds - (gate_level - source_level - parameter["vth"])))
         follow[gate] = float(np.mean(parameter["gds"] / (parameter["gm"] + parameter["gmbs"] + parameter["gds"])))
-    figures["margin_rest_v"] = min(rest.values())
-    figures["margin_least_v"] = min(least.values())
-    figures["margin_square_v"] = min(square.values())
-    figures["follow"] = max(follow.values())
+    vds_gm = min(np.min(vector(plot, "vds_m1", path)[inside]), np.min(vector(plot, "vds_m2", path)[inside]))
+    return {"vds_gm_min_v": float(vds_gm), "margin_rest_v": min(rest.values()), "margin_least_v": min(least.values()),
+            "margin_square_v": min(square.values()), "follow": max(follow.values())}
+
+
+def read_transistor(path, waves, fingers):
+    """Figures of one two-tone transistor run, from its raw file."""
+    plot = rawfile.last(path, "transient")
+    names = {"d1": "d1", "d2": "d2", "ifp": "ifp", "ifn": "ifn"}
+    figures, inside = drive_figures(plot, waves, path, names)
+    figures.update(switch_figures(plot, waves, fingers, inside, path))
+    return figures
+
+
+def read_conv(path, waves, fingers):
+    """Figures of one run under conv's drive: its gain, the flat D1 and D2 levels and the switch figures
+    over conv's own window (whole IF periods after the settling)."""
+    plot = rawfile.last(path, "transient")
+    times = vector(plot, "time", path)
+    start, stop = window(times, SETTLE, 1 / (RF1 - LO))
+    inside = (times >= start) & (times <= stop)
+    output = require_tone(times, vector(plot, "vif", path), RF1 - LO, start, stop, "the IF")
+    rf = require_tone(times, vector(plot, "vrf", path), RF1, start, stop, "the RF")
+    figures = {"gain_db": 20 * math.log10(output / rf)}
+    for drain, nets in (("d1", ("loap", "loan")), ("d2", ("lobp", "lobn"))):
+        flat = inside & (flat_mask(times, waves[nets[0]], 1 / LO) | flat_mask(times, waves[nets[1]], 1 / LO))
+        figures[f"{drain}_flat_v"] = float(np.mean(vector(plot, drain, path)[flat]))
+    figures.update(switch_figures(plot, waves, fingers, inside, path))
     return figures
 
 
@@ -387,9 +420,10 @@ class Job:
 
 def jobs_of(case, work, transistor_offsets, model_offsets):
     found = []
-    for kind, offsets in (("transistor", transistor_offsets), ("model", model_offsets)):
+    for kind, offsets, variants in (("transistor", transistor_offsets, VARIANTS), ("model", model_offsets, VARIANTS),
+                                    ("transistor", transistor_offsets, ("conv",))):
         for offset in offsets:
-            for variant in VARIANTS:
+            for variant in variants:
                 found.append(Job(case, kind, offset, variant, Path(work) / case.name / kind / f"{offset}mV_{variant}"))
     return found
 
@@ -415,7 +449,9 @@ def run_transistor(job):
     fingers = switch_fingers(case.cells.read_text())
     title = (f"Gate-level study (controlled sources at the quad's gates), {case.title}, high level {job.high:.3f} V, "
              f"{'LOAP fall slowed' if job.variant == 'slow' else 'gates as captured'}")
-    deck = transistor_deck(case, waves, fingers, title)
+    if job.variant == "conv":
+        title += ", conv's drive"
+    deck = transistor_deck(case, waves, fingers, title, "conv" if job.variant == "conv" else "twotone")
     key = stamp(deck, case.header.read_bytes(), case.cells.read_bytes(), case.spiceinit.read_bytes())
     saved = job.folder / "figures.json"
     if saved.is_file():
@@ -432,7 +468,7 @@ def run_transistor(job):
     raw = job.folder / "gate_level.raw"
     if not raw.is_file():
         raise bench.SimulationError(f"ngspice wrote no gate_level.raw in {job.folder}")
-    figures = read_transistor(raw, waves, fingers)
+    figures = (read_conv if job.variant == "conv" else read_transistor)(raw, waves, fingers)
     figures["seconds"] = seconds
     saved.write_text(json.dumps({"stamp": key, "figures": encode(figures)}, indent=1) + "\n")
     raw.unlink()
@@ -558,12 +594,11 @@ def show(value):
 
 def case_table(case, transistor, model, transistor_offsets, model_offsets):
     head = (f"{'below':>5s} {'VH':>5s} | {'transistors: IM2':>16s} {'authority':>16s} {'IIP2':>5s} {'gain':>5s} {'D1':>5s} "
-            f"{'D2':>5s} {'M1,M2':>5s} {'Vdsat margin':>13s} {'sq.':>6s} {'follow':>6s} | {'model: IM2':>16s} "
-            f"{'authority':>16s} {'IIP2':>5s} {'gain':>5s} {'D1':>5s}")
+            f"{'D2':>5s} {'M1,M2':>5s} {'margin':>6s} | {'model: IM2':>16s} {'authority':>16s} {'IIP2':>5s} {'gain':>5s} "
+            f"{'D1':>5s}")
     units = (f"{'mV':>5s} {'V':>5s} | {'uV deg':>16s} {'uV deg':>16s} {'dBm':>5s} {'dB':>5s} {'V':>5s} {'V':>5s} "
-             f"{'Vds V':>5s} {'rest, least V':>13s} {'V':>6s} {'':>6s} | {'uV deg':>16s} {'uV deg':>16s} {'dBm':>5s} "
-             f"{'dB':>5s} {'V':>5s}")
-    lines = [head, units]
+             f"{'Vds V':>5s} {'V':>6s} | {'uV deg':>16s} {'uV deg':>16s} {'dBm':>5s} {'dB':>5s} {'V':>5s}")
+    lines = ["two tones at -30 dBm each; margin is the switches' least Vds less Vdsat under the swing", head, units]
     width = len(head.split("|")[1]) - 2
     for offset in sorted(set(transistor_offsets) | set(model_offsets)):
         cells = [f"{offset:5d} {case.vdd - offset * 1e-3:5.3f} |"]
@@ -571,8 +606,7 @@ def case_table(case, transistor, model, transistor_offsets, model_offsets):
         if isinstance(base, dict) and isinstance(slow, dict):
             cells.append(f"{show(base['im2'])} {show(slow['im2'] - base['im2'])} {base['iip2_dbm']:5.1f} "
                          f"{base['gain_db']:5.2f} {base['d1_flat_v']:5.3f} {base['d2_flat_v']:5.3f} "
-                         f"{base['vds_gm_min_v']:5.3f} {base['margin_rest_v']:+6.3f} {base['margin_least_v']:+6.3f} "
-                         f"{base['margin_square_v']:+6.3f} {base['follow']:6.3f} |")
+                         f"{base['vds_gm_min_v']:5.3f} {base['margin_least_v']:+6.3f} |")
         elif offset in transistor_offsets:
             cells.append(f"{'no figures, see the end':>{width}s} |")
         else:
@@ -585,6 +619,21 @@ def case_table(case, transistor, model, transistor_offsets, model_offsets):
             left = [variant for variant, item in zip(VARIANTS, (base, slow)) if isinstance(item, str) and "left its tables" in item]
             cells.append(f"left its tables ({', '.join(left)})" if left else "no figures, see the end")
         lines.append(" ".join(cells))
+
+    lines += ["conv's drive (one tone at -40 dBm), base gates, transistors; margins over the flat part of each on half, "
+              "worst switch",
+              f"{'below':>5s} {'VH':>5s} | {'gain':>5s} {'D1':>5s} {'D2':>5s} {'M1,M2':>5s} {'Vdsat margin':>13s} "
+              f"{'Vgs-Vth':>7s} {'follow':>6s}",
+              f"{'mV':>5s} {'V':>5s} | {'dB':>5s} {'V':>5s} {'V':>5s} {'Vds V':>5s} {'least, mean V':>13s} "
+              f"{'mean V':>7s} {'':>6s}"]
+    for offset in transistor_offsets:
+        conv = transistor.get((offset, "conv"))
+        if isinstance(conv, dict):
+            lines.append(f"{offset:5d} {case.vdd - offset * 1e-3:5.3f} | {conv['gain_db']:5.2f} {conv['d1_flat_v']:5.3f} "
+                         f"{conv['d2_flat_v']:5.3f} {conv['vds_gm_min_v']:5.3f} {conv['margin_least_v']:+6.3f} "
+                         f"{conv['margin_rest_v']:+6.3f} {conv['margin_square_v']:+7.3f} {conv['follow']:6.3f}")
+        else:
+            lines.append(f"{offset:5d} {case.vdd - offset * 1e-3:5.3f} | no figures, see the end")
     return lines
 
 
@@ -623,18 +672,25 @@ def summarize_case(case, transistor, model, transistor_offsets, model_offsets):
     if len(kept) < 2:
         lines.append("fewer than two levels with both transistor runs; no choice")
         return lines, entry
-    figure = {name: [transistor[offset, "base"][name] for offset in kept]
+    kept = [offset for offset in kept if isinstance(transistor.get((offset, "conv")), dict)]
+    if len(kept) < 2:
+        lines.append("fewer than two levels with conv-drive runs; no choice")
+        return lines, entry
+    figure = {name: [transistor[offset, "conv"][name] for offset in kept]
               for name in ("margin_rest_v", "margin_least_v", "margin_square_v", "vds_gm_min_v", "follow")}
-    exits = {name: triode_exit(kept, figure[name]) for name in ("margin_rest_v", "margin_square_v", "margin_least_v")}
+    swing_margin = [transistor[offset, "base"]["margin_least_v"] for offset in kept]
+    exits = {"vdsat": triode_exit(kept, figure["margin_least_v"]), "square": triode_exit(kept, figure["margin_square_v"]),
+             "swing": triode_exit(kept, swing_margin)}
     floor = floor_offset(kept, figure["vds_gm_min_v"])
     entry.update(exits=exits, floor=floor, vdd=case.vdd)
-    lines.append(f"switches {SWITCH_MARGIN * 1e3:.0f} mV out of triode over the flat part of their on half: by Vdsat at the IF "
-                 f"rest level {exit_text(case, exits['margin_rest_v'], (kept[-1], figure['margin_rest_v'][0]))}; by "
-                 f"Vgs - Vth {exit_text(case, exits['margin_square_v'], (kept[-1], figure['margin_square_v'][0]))}; by Vdsat "
-                 f"at the least of the -30 dBm swing {exit_text(case, exits['margin_least_v'], (kept[-1], figure['margin_least_v'][0]))}")
-    lines.append(f"M1 and M2 keep {HEADROOM:g} V " + (f"down to {kept[-1]} mV below VDD" if floor is None else
-                                                     f"down to {floor:.0f} mV below VDD (VH {case.vdd - floor * 1e-3:.3f} V)"))
-    exit_offset = exits["margin_rest_v"]
+    lines.append(f"switches {SWITCH_MARGIN * 1e3:.0f} mV out of triode over the flat part of their on half: by Vdsat under "
+                 f"conv's drive {exit_text(case, exits['vdsat'], (kept[-1], figure['margin_least_v'][0]))}; by Vgs - Vth "
+                 f"{exit_text(case, exits['square'], (kept[-1], figure['margin_square_v'][0]))}; by Vdsat under the -30 dBm "
+                 f"two-tone swing {exit_text(case, exits['swing'], (kept[-1], swing_margin[0]))}")
+    lines.append(f"M1 and M2 keep {HEADROOM:g} V under conv's drive " +
+                 (f"down to {kept[-1]} mV below VDD" if floor is None else
+                  f"down to {floor:.0f} mV below VDD (VH {case.vdd - floor * 1e-3:.3f} V)"))
+    exit_offset = exits["vdsat"]
     choice = choose(found, exit_offset, kept, figure["vds_gm_min_v"])
     entry["choice"] = choice
     ends = [choice.centre - REPLICA_ERROR, choice.centre + REPLICA_ERROR]
@@ -656,8 +712,8 @@ def summarize_case(case, transistor, model, transistor_offsets, model_offsets):
     untrimmed = complex(np.interp(choice.centre, found.offsets, found.im2.real), np.interp(choice.centre, found.offsets, found.im2.imag))
     lines.append(f"  untrimmed IM2 {abs(untrimmed) * 1e6:.2f} uV against {abs(found.im2[0]) * 1e6:.2f} uV at VDD; "
                  f"share by which D1 follows the IF {interpolated(kept, figure['follow'], choice.centre):.3f} against "
-                 f"{figure['follow'][0]:.3f} at VDD; least Vds of M1 and M2 {interpolated(kept, figure['vds_gm_min_v'], ends[1]):.3f} V "
-                 f"at {ends[1]:.0f} mV")
+                 f"{figure['follow'][0]:.3f} at VDD (conv's drive); least Vds of M1 and M2 under conv's drive "
+                 f"{interpolated(kept, figure['vds_gm_min_v'], ends[1]):.3f} V at {ends[1]:.0f} mV")
     model_curve = curve(model, model_offsets)
     if len(model_curve.offsets) >= 2 and model_curve.offsets[0] <= ends[0] and model_curve.offsets[-1] >= ends[1]:
         lines.append(f"  model over the same window: authority {show(model_curve.at(ends[0])).strip()} to "
@@ -689,8 +745,8 @@ def summary(entries):
             lines.append(f"{entry['case']:24s} no choice")
             continue
         exits = entry["exits"]
-        lines.append(f"{entry['case']:24s} {offset_text(exits['margin_rest_v']):>10s} {offset_text(exits['margin_square_v']):>12s} "
-                     f"{offset_text(exits['margin_least_v']):>10s} {offset_text(entry['floor']):>8s} {choice.centre:6.0f} "
+        lines.append(f"{entry['case']:24s} {offset_text(exits['vdsat']):>10s} {offset_text(exits['square']):>12s} "
+                     f"{offset_text(exits['swing']):>10s} {offset_text(entry['floor']):>8s} {choice.centre:6.0f} "
                      f"{show(entry['authority']):>16s} {entry['sizes'][0] * 1e6:9.1f} to {entry['sizes'][1] * 1e6:6.1f} uV"
                      + ("" if choice.feasible else "  (constraint short, see the case)"))
     return lines
@@ -759,13 +815,15 @@ def main(argv=None):
     print("200 ohm, LO 431.92 MHz, 1 pF per IF pin and tansy_mixer's IF wire estimates, 5.35 us, window from 0.3 us.")
     print("IM2 is the IF phasor at the beat against the RF beat (measure/im2.py). Authority is the IM2 of the slowed")
     print("variant less the base IM2 at the same level. D1 and D2 are their means over the flat part of their gates'")
-    print(f"on halves (gate above {FLAT:.0%} of its swing); margin is the on switches' Vds less Vdsat (BSIM4) there,")
-    print("the mean over the run (rest) and its least under the two-tone swing; M1,M2 is the least Vds of M1 and M2.")
+    print(f"on halves (gate above {FLAT:.0%} of its swing). The base gates run again under conv's drive (one tone at")
+    print("-40 dBm, 2 MHz above the LO, 1.3 us), which gives the headroom row's least Vds of M1 and M2 and the switch")
+    print("margins: Vds less Vdsat (BSIM4) at its least and its mean over the flat part of each on half, Vds less")
+    print("(Vgs - Vth), and the share gds / (gm + gmbs + gds) by which D1 or D2 follows the IF at a fixed switch current.")
     print()
     entries, failures = [], []
     for case in cases:
         transistor = {(offset, variant): results[case.name, "transistor", offset, variant]
-                      for offset in args.offsets for variant in VARIANTS}
+                      for offset in args.offsets for variant in VARIANTS + ("conv",)}
         model = {(offset, variant): results[case.name, "model", offset, variant]
                  for offset in model_offsets for variant in VARIANTS}
         lines, entry = summarize_case(case, transistor, model, args.offsets, model_offsets)
@@ -773,11 +831,17 @@ def main(argv=None):
         print()
         entries.append(entry)
         for kind, found in (("transistor", transistor), ("model", model)):
-            for (offset, variant), value in sorted(found.items()):
-                if isinstance(value, str):
-                    failures.append(f"{case.title}, {kind}, {offset} mV below VDD, {variant}: {value}")
+            broken = {key: value for key, value in sorted(found.items()) if isinstance(value, str)}
+            if broken:
+                (offset, variant), first = next(iter(broken.items()))
+                places = ", ".join(f"{offset} ({variant})" for offset, variant in broken)
+                failures.append((kind, f"{case.title}, {kind}: no figures at {places} mV below VDD; the first, "
+                                       f"{offset} mV {variant}: {first}"))
 
     print("\n".join(summary(entries)))
+    print()
+    print("== runs without figures")
+    print("\n".join(text for _, text in failures) if failures else "none")
     print()
     print("\n".join(not_run(cases)))
     seconds = [value["seconds"] for key, value in results.items() if key[1] == "transistor" and isinstance(value, dict)]
@@ -785,19 +849,16 @@ def main(argv=None):
     print()
     print(f"time: {len(seconds)} transistor runs of {min(seconds, default=0):.0f} to {max(seconds, default=0):.0f} s "
           f"each ({sum(seconds):.0f} s in all), {len(model_seconds)} model runs of {min(model_seconds, default=0):.1f} to "
-          f"{max(model_seconds, default=0):.1f} s, {args.jobs} at once; this command took {time.perf_counter() - started:.0f} s")
+          f"{max(model_seconds, default=0):.1f} s ({sum(model_seconds):.0f} s in all), {args.jobs} at once; this command "
+          f"took {time.perf_counter() - started:.0f} s. Times of runs reused from an earlier command with the same "
+          "inputs are those of the run that made them.")
     for case in cases:
         figures = bench.parse_figures((case.folder / "command.log").read_text())
         print(f"  model bench at {case.title}: extraction {figures.get('extract_s', math.nan):.0f} s")
     if failures:
-        print("\n== runs without figures")
-        print("\n".join(failures))
         sys.stdout.flush()
-        transistor_failed = [line for line in failures if ", transistor, " in line]
-        print(f"gate_level: {len(failures)} runs gave no figures", file=sys.stderr)
-        return 1 if transistor_failed else 0
-    return 0
-
+        print(f"gate_level: {'; '.join(text for _, text in failures)}", file=sys.stderr)
+    return 1 if any(kind == "transistor" for kind, _ in failures) else 0
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -114,12 +114,18 @@ def test_deck_reads_the_kit_through_the_case_and_saves_the_switches(tmp_path):
     assert "let gds_x1 = @m.xcore.x1.msky130_fd_pr__nfet_01v8[gds]" in deck
     assert "gds_x2" not in deck
     assert deck.count("= pwl(") == 4
+    conv = gate_level.transistor_deck(case, waves, gate_level.switch_fingers(CORE), "title", "conv")
+    assert ".tran 20p 1.3e-06 0 20p" in conv and "Vrfp2" not in conv
+    assert "Vrfp rfp_src 0 sin(0 0.00632455532 433920000 0 0 0)" in conv
+    assert conv.replace(".tran 20p 1.3e-06", "").count("\n") < deck.count("\n")
+    with pytest.raises(StudyError):
+        gate_level.transistor_deck(case, waves, gate_level.switch_fingers(CORE), "title", "noise")
 
 
 # READING A RUN
 
-def synthetic_run(path, drop=None):
-    vectors = make_twotone.waveforms((make_twotone.RF1, make_twotone.RF2), 5.4e-6)
+def synthetic_run(path, drop=None, tones=(make_twotone.RF1, make_twotone.RF2), stop=5.4e-6):
+    vectors = make_twotone.waveforms(tones, stop)
     count = len(vectors["time"])
     levels = {"ifp": 1.10, "ifn": 1.12, "d1": 0.70, "d2": 0.72}
     for name, value in levels.items():
@@ -150,6 +156,15 @@ def test_transistor_run_figures(tmp_path):
     assert figures["vds_gm_min_v"] == pytest.approx(0.15, abs=1e-3)
 
 
+def test_conv_run_figures(tmp_path):
+    synthetic_run(tmp_path / "run.raw", tones=(make_twotone.RF1,), stop=1.4e-6)
+    waves = {net: trapezoid() for net in gate_level.SWITCHES}
+    figures = gate_level.read_conv(tmp_path / "run.raw", waves, gate_level.switch_fingers(CORE))
+    assert figures["gain_db"] == pytest.approx(make_twotone.expected()["gain_db"], abs=0.05)
+    assert figures["margin_least_v"] == pytest.approx(0.18) and figures["follow"] == pytest.approx(0.2)
+    assert figures["vds_gm_min_v"] == pytest.approx(0.15, abs=1e-3)
+
+
 def test_missing_vector_fails(tmp_path):
     synthetic_run(tmp_path / "run.raw", drop="vdsat_x4")
     waves = {net: trapezoid() for net in gate_level.SWITCHES}
@@ -165,6 +180,21 @@ def straight(offsets, start, end):
     share = offsets / offsets[-1]
     authority = start + (end - start) * share
     return Curve(offsets, np.full(len(offsets), 1e-6 + 0j), authority)
+
+
+def test_jobs_cover_both_variants_and_conv(tmp_path):
+    case = gate_level.Case("tt", 1, tmp_path, tmp_path, tmp_path, tmp_path, 1.8, None, None)
+    jobs = gate_level.jobs_of(case, tmp_path, [0, 100], [0, 50, 100])
+    kinds = [(job.kind, job.offset, job.variant) for job in jobs]
+    assert len(kinds) == len(set(kinds)) == 4 + 6 + 2
+    assert ("transistor", 100, "conv") in kinds and ("model", 50, "slow") in kinds and ("model", 0, "conv") not in kinds
+    assert jobs[0].high == pytest.approx(1.8) and jobs[2].high == pytest.approx(1.7)
+
+
+def test_floor_offset_interpolates_where_headroom_runs_out():
+    assert gate_level.floor_offset([0, 100, 200], [0.2, 0.15, 0.05]) == pytest.approx(150.0)
+    assert gate_level.floor_offset([0, 100], [0.2, 0.15]) is None
+    assert gate_level.floor_offset([0, 100], [0.08, 0.05]) == 0.0
 
 
 def test_triode_exit_interpolates_where_the_margin_reaches_its_need():
