@@ -358,9 +358,9 @@ Gate level study
   swing took the switches' least Vds under their Vdsat at the upper levels. The study now runs the base
   gates of every level again under conv's drive (1.3 us) and reads the headroom floor and the switch
   margins there, and it prints the two-tone margin beside them.
-- **Model outside its switch tables at slow_cold lo.** From 75 mV below VDD down, every model run at
+- **Model outside its switch tables at slow_cold lo.** From 50 mV below VDD down, every model run at
   slow_cold lo left the switch tables and stopped. A scratch model run at 75 mV below put IFP between
   0.670 and 1.160 V against the tables' IF grid of 0.672 to 1.152 V (the operating point +-0.24 V of
   model/extract.py), because the gain rises as the level falls and the -30 dBm two-tone swing grows with
-  it. Not fixed here: the model's lo-range figures at slow_cold stop at 50 mV below VDD, and a wider IF
+  it. Not fixed here: the model's lo-range figures at slow_cold stop at 25 mV below VDD, and a wider IF
   span of the extraction would be needed to follow the transistors there.

@@ -11,7 +11,7 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -457,7 +457,7 @@ def run_transistor(job):
     if saved.is_file():
         held = json.loads(saved.read_text())
         if held.get("stamp") == key:
-            return decode(held["figures"])
+            return decode(held["figures"]) | {"reused": 1}
     job.folder.mkdir(parents=True, exist_ok=True)
     saved.unlink(missing_ok=True)
     write_job_gates(job, waves)
@@ -575,8 +575,10 @@ def choose(curve_, exit_offset, headroom_offsets, headroom_values, half=REPLICA_
     feasible = [item for item in scored if item[2] and item[3]]
     if feasible:
         centre, least, *_ = max(feasible, key=lambda item: item[1])
-        return Choice(centre, least, "largest least authority among windows out of triode with M1 and M2 at "
-                                     f"{HEADROOM:g} V or more", True)
+        reason = f"largest least authority among windows out of triode with M1 and M2 at {HEADROOM:g} V or more"
+        if centre >= candidates[-1] - 1e-9:
+            reason += "; the window ends at the lowest level run, and lower levels were not run"
+        return Choice(centre, least, reason, True)
     out = [item for item in scored if item[2]]
     if out:
         centre, least, *_ = min(out, key=lambda item: item[0])
@@ -846,15 +848,21 @@ def main(argv=None):
     print("\n".join(not_run(cases)))
     seconds = [value["seconds"] for key, value in results.items() if key[1] == "transistor" and isinstance(value, dict)]
     model_seconds = [value["seconds"] for key, value in results.items() if key[1] == "model" and isinstance(value, dict)]
+    reused = sum(1 for value in results.values() if isinstance(value, dict) and value.get("reused"))
     print()
     print(f"time: {len(seconds)} transistor runs of {min(seconds, default=0):.0f} to {max(seconds, default=0):.0f} s "
           f"each ({sum(seconds):.0f} s in all), {len(model_seconds)} model runs of {min(model_seconds, default=0):.1f} to "
           f"{max(model_seconds, default=0):.1f} s ({sum(model_seconds):.0f} s in all), {args.jobs} at once; this command "
-          f"took {time.perf_counter() - started:.0f} s. Times of runs reused from an earlier command with the same "
-          "inputs are those of the run that made them.")
+          f"took {time.perf_counter() - started:.0f} s. {reused} transistor runs were reused from an earlier command "
+          "with exactly the same deck and inputs, and their times are those of the run that made them.")
+    extraction = []
     for case in cases:
         figures = bench.parse_figures((case.folder / "command.log").read_text())
-        print(f"  model bench at {case.title}: extraction {figures.get('extract_s', math.nan):.0f} s")
+        extraction.append(figures.get("extract_s", math.nan))
+        print(f"  model bench at {case.title}: extraction {extraction[-1]:.0f} s")
+    total = sum(seconds) + sum(model_seconds) + sum(extraction)
+    print(f"  {total / 60:.0f} min of run time in all, so about {total / 60 / 8:.0f} min on 8 cores if the runs share them "
+          f"evenly (each run is one ngspice or model process on one thread)")
     if failures:
         sys.stdout.flush()
         print(f"gate_level: {'; '.join(text for _, text in failures)}", file=sys.stderr)

@@ -115,6 +115,7 @@ commit a9cbc6c.
 | `make iip2-trim` (runs/iip2_trim.txt) | model, all 64 code pairs of 20 samples. Worst IIP2 before and after the best code pair: 34.92 and 35.13 dBm (tt hi), 20.89 and 21.05 dBm (tt lo), 24.21 and 24.44 dBm (slow_cold hi), 15.92 and 16.10 dBm (slow_cold lo). Pair A's IM2 per code is a median 0.90, 3.52, 2.74 and 11.2 uV, and the code furthest from the pair's straight line lies 0.17 to 12.4 steps off it, depending on the sample; pair B's step is a median 0.22 to 2.0 uV and lies within the scatter of the codes. So the IM2 per code is not linear within half a step, and the trim bench's chord from -4 to +3 is a coarse guide that its joint-code confirmation checks |
 | `make model-im2` (runs/model_im2.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
 | `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
+| `make gate-level` (runs/gate_level.txt) | a study with controlled sources at the quad's gates, nominal extracted core. A fourfold slowed LOAP fall moves the IM2 by 457 to 478 uV at tt hi from VDD to 200 mV below it (347 uV at 300 mV), by 90 uV at VDD rising to 294 uV at tt lo, and by 94 to 341 uV at slow_cold lo, always near 177 deg. At slow_cold hi it falls from 623 uV at VDD to 135 uV at 150 mV below and changes sign between 150 and 200 mV, below the 77 mV at which M1 and M2 reach 0.1 V under conv's drive. By BSIM4 Vdsat under conv's drive the on switches are already 71 to 128 mV out of triode at VDD in all four cases, and under the -30 dBm two-tone swing they reach 50 mV at 61 (tt hi), 149 (tt lo), 112 (slow_cold hi) and 226 mV (slow_cold lo) below VDD. Levels chosen for the largest authority over +-30 mV within the headroom: 120 mV (tt hi), 270 mV (tt lo, the lowest level run), 30 mV (slow_cold hi, set by M1) and 255 mV (slow_cold lo) below VDD. The model leaves its switch tables' IF grid at slow_cold lo from 50 mV below VDD. 10251 s of transistor runs, about 64 min of wall time over two commands on 3 cores with other work on the machine, about 22 min on 8 |
 `.ci/run` took 1874 s (31 min) on 8 cores for commit f426e35, tests and both sign-off runs included, on
 an otherwise idle machine, and 1909 s for commit 7f812f3, which only shares one checked model run
 between the benches. The 120 trim runs, the six model runs and the model fault take about 15 minutes
