@@ -372,3 +372,9 @@ Gate level study
   model/extract.py), because the gain rises as the level falls and the -30 dBm two-tone swing grows with
   it. Not fixed here: the model's lo-range figures at slow_cold stop at 25 mV below VDD, and a wider IF
   span of the extraction would be needed to follow the transistors there.
+- **IF grid of the switch tables widened.** The gate-level study put the slow_cold lo IF swing past the
+  switch tables' IF grid (+-0.24 V). The grid now spans +-0.32 V in 11 points, fitted with a
+  seventh-order polynomial and resampled on 16 points. A fifth order over the wider span left 1.4 to
+  2.3 uA of fit residual (model bench at tt and slow_cold, compare=0), the seventh 0.3 to 0.6 uA, close
+  to the 0.35 uA of the old grid. The nominal model figures at tt hi moved by 0.002 dB of gain, 0.02 dB
+  of IIP3 and from 92.8 to 88.2 dBm of IIP2. The extraction takes about 10 s longer.

@@ -41,9 +41,9 @@ DRAIN_GRID = (0.05, 1.25, 13)
 GATE_POINTS = 23
 GATE_MARGIN = 0.2  # the gates overshoot the rails by 25 mV, and by 0.1 V on slow edges
 SOURCE_GRID = (0.0, 0.30, 17)  # from 0 V to VDD - 0.30 V
-IF_SPAN = (0.24, 7)  # IF level +-0.24 V around its operating point, beyond the two-tone swing
-IF_ORDER = 5
-IF_POINTS = 12
+IF_SPAN = (0.32, 11)  # IF level +-0.32 V around its operating point, beyond the two-tone swing at slow_cold lo
+IF_ORDER = 7
+IF_POINTS = 16
 LOAD_SPAN = (0.5, 21)
 
 # LO CAPTURE

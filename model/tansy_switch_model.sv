@@ -14,7 +14,7 @@ module tansy_switch_model #(
 
   localparam int MAX_VG = 32;
   localparam int MAX_VS = 32;
-  localparam int MAX_VD = 12;
+  localparam int MAX_VD = 16;
 
   // A grid of four unit steps over zeros until the table is read, so that early evaluations stay in range
   real vg_first = 0.0, vg_step = 1.0, vs_first = 0.0, vs_step = 1.0, vd_first = 0.0, vd_step = 1.0;
