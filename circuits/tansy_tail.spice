@@ -2,9 +2,9 @@
 
 * REFERENCE
 * One unit is W 8 um, L 1 um at 10 uA, Vdsat near 0.1 V
-* The diode closes through 37 kohm so that its drain sits near TAIL and the
+* The diode closes through 42 kohm so that its drain sits near TAIL and the
 * mirror ratio holds without cascodes.
-XRDROP IREF DREF VSS sky130_fd_pr__res_high_po w=0.69 l=77.4
+XRDROP IREF DREF VSS sky130_fd_pr__res_high_po w=0.69 l=87.8
 XMREF DREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * TAIL LEGS
@@ -43,7 +43,9 @@ XRREP5 RS4 TREP VSS sky130_fd_pr__res_high_po w=2.85 l=5.06
 
 * TAIL LEVEL
 * The replica stands on a resistor, not on a tail unit, because a saturated unit
-* under a fed replica leaves its drain undefined. 10 uA in 20 kohm sets TAIL near 0.2 V.
-XRTAIL TREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
+* under a fed replica leaves its drain undefined. 10 uA in 15 kohm sets TAIL near
+* 0.16 V, which leaves the legs 40 mV over Vdsat at fast_hot and gives M1 and M2
+* 50 mV of the headroom that a switch gate level below VDD takes.
+XRTAIL TREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=31
 
 .ends tansy_tail

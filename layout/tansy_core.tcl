@@ -9,7 +9,7 @@ set gm_l 0.25
 set gm_units 4         ;# two-finger units per side, 80 um each
 set rs_w 2.85          ;# one bar of twice Rs, two in parallel for Rs1 and for Rs2
 set rs_l 5.06          ;# and five in series for the replica's ten copies of Rs
-set sw_w 2             ;# quad finger, two per switch
+set sw_w 4             ;# quad finger, two per switch
 set sw_l 0.25
 set unit_w 4           ;# tail finger, two per 10 uA unit
 set unit_l 1
@@ -22,8 +22,8 @@ set pm_l 1
 set pdio_fingers 10
 set prep_fingers 3
 set pstr_fingers 7
-set rdrop_l 77.4       ;# drawn as two equal segments
-set rtail_l 41.35
+set rdrop_l 87.8       ;# drawn as two equal segments
+set rtail_l 31
 set rbias_l 50         ;# each of the two RF bias resistors, two segments
 set pass_w 1
 set pass_l 0.15
@@ -468,6 +468,7 @@ foreach k {3 4 5 6} y [list $y_s1 $y_s2 $y_s2 $y_s1] {
 set sw_p [expr {$sw_l + 0.29}]
 set sw_half [expr {$sw_p + 0.30}]     ;# switch centre from the pair's axis, 0.31 um diffusion gap
 set lo_track 3.0
+set q_tap [expr {$sw_w / 2.0 + 1.0}]   ;# tap rows above and below the quad, clear of the gate vias
 device tc_switch [generator_of nfet 0] [list w $sw_w l $sw_l nf 2 guard 0]
 device tc_qdummy [generator_of nfet 0] [list w $sw_w l $sw_l nf 1 guard 0]
 set q_via [gate_via_y nfet $sw_w]
@@ -487,11 +488,11 @@ wire m4 $x_ifp_riser $y_ifp $x_ifp_riser $y_lo_top $m4w
 wire m4 $x_ifn_riser $y_ifn $x_ifn_riser $y_lo_top $m4w
 pin IFP m4 $x_ifp_riser $y_lo_top
 pin IFN m4 $x_ifn_riser $y_lo_top
-taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq + 2.3}] [expr {$xc + $qx + $dummy_offset + 0.6}]
-taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq - 2.3}] [expr {$xc + $qx + $dummy_offset + 0.6}]
+taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq + $q_tap}] [expr {$xc + $qx + $dummy_offset + 0.6}]
+taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq - $q_tap}] [expr {$xc + $qx + $dummy_offset + 0.6}]
 
 proc quad_pair {c if_p if_n lo_p lo_n} {
-    global yq sw_p sw_half q_via q_pad y_ifp y_ifn lo_reach lo_track y_lo_top dummy_offset m2w m3w m4w
+    global yq sw_p sw_half q_via q_pad q_tap y_ifp y_ifn lo_reach lo_track y_lo_top dummy_offset m2w m3w m4w
     set ys [dict create IFP $y_ifp IFN $y_ifn]
     place tc_switch [expr {$c - $sw_half}] $yq
     place tc_switch [expr {$c + $sw_half}] $yq h
@@ -499,7 +500,7 @@ proc quad_pair {c if_p if_n lo_p lo_n} {
         set x [expr {$c + $side * $dummy_offset}]
         place tc_qdummy $x $yq
         rect m1 [expr {$x - $sw_p / 2.0 - 0.115}] [expr {$yq - $q_pad - 0.115}] [expr {$x + $sw_p / 2.0 + 0.115}] [expr {$yq + $q_pad + 0.115}]
-        rect m1 [expr {$x - 0.3}] [expr {$yq - 2.3}] [expr {$x + 0.3}] [expr {$yq + 2.3}]
+        rect m1 [expr {$x - 0.3}] [expr {$yq - $q_tap}] [expr {$x + 0.3}] [expr {$yq + $q_tap}]
     }
 
     # Drains to the IF lines, sources joined on the pair's axis
