@@ -468,7 +468,7 @@ foreach k {3 4 5 6} y [list $y_s1 $y_s2 $y_s2 $y_s1] {
 set sw_p [expr {$sw_l + 0.29}]
 set sw_half [expr {$sw_p + 0.30}]     ;# switch centre from the pair's axis, 0.31 um diffusion gap
 set lo_track 3.0
-set q_tap [expr {$sw_w / 2.0 + 1.0}]   ;# tap rows above and below the quad, clear of the gate vias
+set q_tap [expr {$sw_w / 2.0 + 1.0}]   ;# tap rows above and below each pair, clear of the gate vias
 device tc_switch [generator_of nfet 0] [list w $sw_w l $sw_l nf 2 guard 0]
 device tc_qdummy [generator_of nfet 0] [list w $sw_w l $sw_l nf 1 guard 0]
 set q_via [gate_via_y nfet $sw_w]
@@ -488,12 +488,16 @@ wire m4 $x_ifp_riser $y_ifp $x_ifp_riser $y_lo_top $m4w
 wire m4 $x_ifn_riser $y_ifn $x_ifn_riser $y_lo_top $m4w
 pin IFP m4 $x_ifp_riser $y_lo_top
 pin IFN m4 $x_ifn_riser $y_lo_top
-taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq + $q_tap}] [expr {$xc + $qx + $dummy_offset + 0.6}]
-taprow p [expr {$xc - $qx - $dummy_offset - 0.6}] [expr {$yq - $q_tap}] [expr {$xc + $qx + $dummy_offset + 0.6}]
 
 proc quad_pair {c if_p if_n lo_p lo_n} {
     global yq sw_p sw_half q_via q_pad q_tap y_ifp y_ifn lo_reach lo_track y_lo_top dummy_offset m2w m3w m4w
     set ys [dict create IFP $y_ifp IFN $y_ifn]
+
+    # The LO tracks run over the tap rows, so each pair has rows of its own, symmetric about its
+    # axis. One row across both pairs gave the inner track more VSS than the outer one (15 aF).
+    foreach side {-1 1} {
+        taprow p [expr {$c - $dummy_offset - 0.6}] [expr {$yq + $side * $q_tap}] [expr {$c + $dummy_offset + 0.6}]
+    }
     place tc_switch [expr {$c - $sw_half}] $yq
     place tc_switch [expr {$c + $sw_half}] $yq h
     foreach side {-1 1} {
