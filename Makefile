@@ -18,7 +18,7 @@ corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),
 MODEL_COLUMNS := gain_db,iip3_dbm,iip2_dbm,qs_gain_db,qs_iip3_dbm,qs_iip2_dbm,qs_unsolved,extract_s,model_s
 
 .PHONY: all venv layout core layout-picture typ corners noise lowave lodrv-duty trim-reach twotone im2 crossings variants \
-	model iip2-trim model-im2 im2-groups test check clean
+	model iip2-trim model-im2 im2-groups headroom test check clean
 
 all: check
 
@@ -159,6 +159,39 @@ im2-groups: venv layout model-bin
 		--case build/im2_groups_nominal_tt_1 build/iip2_trim_tt_1 \
 		--case build/im2_groups_nominal_tt_0 build/iip2_trim_tt_0 \
 		--case build/im2_groups_nominal_slow_cold_1 build/iip2_trim_slow_cold_1 | tee runs/im2_groups.txt
+
+# HEADROOM UNDER A LOWER GATE LEVEL
+# The finals' pull-up stacks run from an ideal rail here (studies/headroom.py), so this is a study
+# and no bench. Each run steps the rail from VDD down to 300 mV below it. The codes run where the
+# headroom is least, lo leaves out fast_hot (M1 at 0.8 V), and the 20 samples and the two-tones hold
+# the rail at a fixed drop. The last two runs give the finals' pull-up switch W 8 um.
+HEADROOM_STUDY := studies/headroom.toml
+HEADROOM_CORNERS := slow_cold,ff_reshigh_hot,ss_reshigh_hot
+headroom: venv layout
+	mkdir -p runs
+	-$(SIGNOFF) sim --out build/headroom_hi $(HEADROOM_STUDY) headroom --corner $(CORNERS),$(CROSS_CORNERS) --at range=1 > build/headroom_hi.log
+	-$(SIGNOFF) sim --out build/headroom_low $(HEADROOM_STUDY) headroom --corner $(HEADROOM_CORNERS) --at range=1 \
+		--at code_a=-4 --at code_b=-4 > build/headroom_low.log
+	-$(SIGNOFF) sim --out build/headroom_high $(HEADROOM_STUDY) headroom --corner $(HEADROOM_CORNERS) --at range=1 \
+		--at code_a=3 --at code_b=3 > build/headroom_high.log
+	-$(SIGNOFF) sim --out build/headroom_lo $(HEADROOM_STUDY) headroom --corner tt,slow_cold,$(CROSS_CORNERS) --at range=0 > build/headroom_lo.log
+	-$(SIGNOFF) sim --out build/headroom_mm $(HEADROOM_STUDY) headroom --corner slow_cold --samples 20 --at range=1 \
+		--at drop=0.1 > build/headroom_mm.log
+	-$(SIGNOFF) sim --out build/headroom_twotone_cold $(HEADROOM_STUDY) headroom --corner slow_cold --at range=1 --at drop=0.1 \
+		--at tones=2 > build/headroom_twotone_cold.log
+	-$(SIGNOFF) sim --out build/headroom_twotone_cross $(HEADROOM_STUDY) headroom --corner ss_reshigh_hot --at range=1 \
+		--at drop=0.15 --at tones=2 > build/headroom_twotone_cross.log
+	-$(SIGNOFF) sim --out build/headroom_pullup_hi $(HEADROOM_STUDY) headroom --corner slow_cold --at range=1 \
+		--at pullup_w=8 > build/headroom_pullup_hi.log
+	-$(SIGNOFF) sim --out build/headroom_pullup_lo $(HEADROOM_STUDY) headroom --corner ff_reshigh_hot --at range=0 \
+		--at pullup_w=8 > build/headroom_pullup_lo.log
+	{ echo "== rail stepped down from VDD, code 0 (hi, then lo), then both pairs at -4 and at +3 (hi)"; \
+	  $(PYTHON) -m studies.headroom --table build/headroom_hi build/headroom_lo build/headroom_low build/headroom_high; \
+	  echo; echo "== 20 samples at slow_cold hi, rail 100 mV below VDD"; $(PYTHON) -m studies.headroom --table build/headroom_mm; grep -h mismatch build/headroom_mm.log; \
+	  echo; echo "== two-tone at -30 dBm per tone, hi: slow_cold 100 mV and ss, res high, 85 C, 1.62 V 150 mV below VDD"; \
+	  grep -h '^headroom' build/headroom_twotone_cold.log build/headroom_twotone_cross.log; \
+	  echo; echo "== finals' pull-up switch W 8 um in place of 6 um"; \
+	  $(PYTHON) -m studies.headroom --table build/headroom_pullup_hi build/headroom_pullup_lo; } | tee runs/headroom.txt
 
 # TESTS AND SIGN-OFF
 test: venv model-bin

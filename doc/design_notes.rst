@@ -340,3 +340,35 @@ Model and trim search
   line through the other codes, and a scratch capture after 1.2 us in place of 250 ns left the +1 and -1
   steps still unequal. Not fixed: the check needs a larger step per code (the sized trim) or finer time
   steps on both sides, and it stays open in signoff/pending.
+
+Gate level below VDD and headroom
+---------------------------------
+
+These notes come from the headroom study (``make headroom``, studies/headroom.py), in which the
+finals' pull-up stacks run from an ideal rail below VDD.
+
+- **M1 under 0.1 V once the gates stop short of VDD.** With W 4 um switches and TAIL near 0.21 V, D1 fell
+  about 0.85 mV for each mV of gate level on its flat part, and its dip at the crossings followed. M1 kept
+  0.1 V only up to 67 mV below VDD at slow_cold hi (0.075 V at 100 mV below) and 123 mV below at ff, res
+  high, 85 C, 1.62 V (extracted core of commit d95cc94), while the level is meant to sit 10 to 100 mV
+  below VDD at slow_cold. Two levers fix it. TAIL moved from about 0.21 V to 0.16 V (RTAIL 20 to
+  15 kohm), which adds 50 mV to every Vds of M1 and M2 and leaves the legs 40 mV or more over Vdsat.
+  Switches of W 8 um in place of 4 um hold D1 about 65 mV higher on its flat part at the same gate
+  level, but only 37 to 51 mV higher at the dip, so the dip below the flat part gets deeper by 15 to
+  30 mV. On the schematic at slow_cold hi, 100 mV below VDD, W 8 um alone gave M1 0.100 V against
+  0.067 V for W 4 um. On the extracted core of the new circuit M1 keeps 0.1 V up to 170 mV below VDD at
+  slow_cold hi (0.164 V at 100 mV below) and 232 mV below at that crossing.
+- **Tail accuracy with a lower TAIL.** With the legs' drains 50 mV lower and the reference's drain left
+  near 0.30 V, the tail ran 4.6% (tt) and 5.9% (fast_hot) low in a scratch operating point of the
+  schematic core with one switch of each pair on. RDROP moved from 37 to 42 kohm, so that the
+  reference's drain follows TAIL down, which gives 3.3% and 4.9% there. The core bench on the drawn core
+  now gives 2.99% to 3.98%, against 2.03% to 2.53% before (``make core``).
+- **Gain at the hot ff crossing with the gates at VDD.** W 8 um switches sit deeper in triode when their
+  gates reach VDD. At ff, res high, 85 C, 1.62 V the gain on the extracted core is 9.78 dB (hi) and
+  7.37 dB (lo) with the gates at VDD, against 10.88 and 10.45 dB for W 4 um, and 10.52 and 9.13 dB once
+  the level is 50 mV below VDD. Not fixed in the quad: the wider switches need the gate level at least
+  about 80 mV below VDD at that crossing, and the quad must not ship without the rail.
+- **LO tracks over a shared tap row.** The wider switches moved the quad's tap rows under the LO tracks on
+  metal 3. One tap row across both pairs ran further past the inner tracks than past the outer ones, and
+  the P and N lines of a pair differed by 10.8 aF (pair A) and 15.4 aF (pair B) to VSS. Each pair now has
+  tap rows of its own, symmetric about its axis, and the worst mirrored difference is 5.5 aF again.

@@ -1,10 +1,10 @@
-"""Study with an ideal source, not a bench: the four LO finals' pull-up stacks and their starve bias
-run from an ideal rail VGH below VDD, so that the switch gates swing to VGH with the driver's own edges.
+"""Experiment with an ideal source, not a bench: the four LO finals' pull-up stacks run from an ideal
+rail VGH below VDD, so that the switch gates swing to VGH with the driver's own edges. The finals' PB
+line is shifted with the rail by a behavioural source, which stands for a PB reference on VGH.
 
-One transient of the whole IP steps VGH from VDD down in equal steps, with a settling gap before each
-step's window of one IF period. Each window gives the gain, the least Vds of M1 and M2, the flat and dip
-levels of D1 and D2, the gates' high level, the IF common level and the supply power. The PB line of
-the finals is shifted with the rail by a behavioural source, which stands for a PB reference on VGH.
+One transient steps VGH down from VDD with a settling gap before each step's window of one IF period.
+The --at settings drop (fixed level, conv's window), tones=2 (twotone's drive, with a fixed drop) and
+pullup_w (width of the finals' pull-up switch XMPW) change the run.
 """
 
 import argparse
@@ -17,16 +17,19 @@ from pathlib import Path
 import numpy as np
 
 from measure import bench, rawfile
-from measure.spectrum import MeasureError, mean, require_tone
+from measure.spectrum import MeasureError, mean, require_tone, two_tone
 
 LO = 431.92e6
 RF = 433.92e6
+RF2 = 434.32e6
+TWO_TONE_STOP = 5.35e-6
 SETTLE = 0.3e-6
 WINDOW = 1.0 / (RF - LO)
 GAP = 0.1e-6
 STEP_V = 0.05
 LEVELS = 7
 VRF = np.sqrt(8 * 200 * 1e-3 * 10 ** (-40 / 10))
+VRF_TWO_TONE = np.sqrt(8 * 200 * 1e-3 * 10 ** (-30 / 10))
 
 
 def windows(fixed=None):
@@ -42,8 +45,25 @@ def windows(fixed=None):
     return rows
 
 
-def study_driver(root):
-    """tansy_lodrv as drawn, with the finals' rail and PB taken from the ports VGH and PBG."""
+def pullup_final(text, width):
+    """A copy of tansy_lodrv_final named study_lodrv_final, whose pull-up switch XMPW is two fingers
+    of the given total width."""
+    found = re.search(r"(?ms)^\.subckt tansy_lodrv_final .*?^\.ends", text)
+    if not found:
+        raise ValueError("no tansy_lodrv_final subcircuit in circuits/tansy_lodrv.spice")
+    finger = width / 2
+    body, count = re.subn(r"(?m)^XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 .*$",
+                          f"XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w={width:g} l=0.15 nf=2 ad={finger * 0.29:.4g} "
+                          f"as={2 * finger * 0.29:.4g} pd={2 * (finger + 0.29):.4g} ps={4 * (finger + 0.29):.4g}",
+                          found.group(0))
+    if count != 1:
+        raise ValueError("no single XMPW in tansy_lodrv_final")
+    return body.replace(".subckt tansy_lodrv_final ", ".subckt study_lodrv_final ", 1)
+
+
+def study_driver(root, pullup=None):
+    """tansy_lodrv as drawn, with the finals' rail and PB taken from the ports VGH and PBG, and with
+    a pull-up switch of another width when pullup is given."""
     text = (Path(root) / "circuits" / "tansy_lodrv.spice").read_text()
     found = re.search(r"(?ms)^\.subckt tansy_lodrv (.*?)^\.ends", text)
     if not found:
@@ -57,12 +77,15 @@ def study_driver(root):
             if fields[3] != "IBLO" or fields[13:15] != ["VDD", "VSS"]:
                 raise ValueError(f"unexpected final: {line}")
             fields[3], fields[13] = "PBG", "VGH"
+            if pullup is not None:
+                fields[15] = "study_lodrv_final"
             lines[number] = " ".join(fields)
             finals += 1
     if finals != 4:
         raise ValueError(f"{finals} finals found in tansy_lodrv, not 4")
     shift = "Bpbg PBG 0 v=v(IBLO)-v(VDD)+v(VGH)"
-    return "\n".join(lines[:-1] + [shift, lines[-1]])
+    driver = "\n".join(lines[:-1] + [shift, lines[-1]])
+    return driver if pullup is None else pullup_final(text, pullup) + "\n\n" + driver
 
 
 def code_sources(vdd, code_a, code_b):
@@ -85,12 +108,23 @@ def rail(vdd, fixed=None):
     return "pwl(" + " ".join(f"{time:.4e} {level:.4f}" for time, level in points) + ")"
 
 
-def deck(header, netlist, root, vdd, range_volts, code_a, code_b, fixed=None):
-    stop = windows(fixed)[-1][3]
-    return f"""Gate level study, finals on an ideal rail
+def rf_sources(tones):
+    if tones == 1:
+        return f"""Vrfp rfp_src 0 sin(0 {VRF / 2:.6g} {RF} 0 0 0)
+Vrfn rfn_src 0 sin(0 {VRF / 2:.6g} {RF} 0 0 180)"""
+    half = VRF_TWO_TONE / 2
+    return f"""Vrfp1 rfp_src rfp_mid sin(0 {half:.6g} {RF} 0 0 0)
+Vrfp2 rfp_mid 0 sin(0 {half:.6g} {RF2} 0 0 0)
+Vrfn1 rfn_src rfn_mid sin(0 {half:.6g} {RF} 0 0 180)
+Vrfn2 rfn_mid 0 sin(0 {half:.6g} {RF2} 0 0 180)"""
+
+
+def deck(header, netlist, root, vdd, range_volts, code_a, code_b, fixed=None, pullup=None, tones=1):
+    stop = windows(fixed)[-1][3] if tones == 1 else TWO_TONE_STOP
+    return f"""Headroom study, finals on an ideal rail
 .include {header}
 .include {netlist}
-{study_driver(root)}
+{study_driver(root, pullup)}
 
 .subckt study_mixer RFP RFN LOP LON IFP IFN IREF RANGE TRIMA2 TRIMA1 TRIMA0 TRIMB2 TRIMB1 TRIMB0 VDD VGH VSS
 xcore RFP RFN LOAP LOAN LOBP LOBN IFP IFN IREF RANGE IBLO VDD VSS tansy_core
@@ -111,8 +145,7 @@ Vrange range_src 0 {range_volts}
 Rrange range_src range 1k
 {code_sources(vdd, code_a, code_b)}
 Iref vdd iref 10u
-Vrfp rfp_src 0 sin(0 {VRF / 2:.6g} {RF} 0 0 0)
-Vrfn rfn_src 0 sin(0 {VRF / 2:.6g} {RF} 0 0 180)
+{rf_sources(tones)}
 Rrfp rfp_src rfp_c 100
 Rrfn rfn_src rfn_c 100
 Crfp rfp_c rfp 10p
@@ -144,7 +177,7 @@ let loap = v(xdut.loap)
 let loan = v(xdut.loan)
 let lobp = v(xdut.lobp)
 let lobn = v(xdut.lobn)
-write gate_level.raw time vif vcm vrf power vgh d1 d2 vds_m1 vds_m2 loap loan lobp lobn
+write headroom.raw time vif vcm vrf power vgh d1 d2 vds_m1 vds_m2 loap loan lobp lobn
 .endc
 .end
 """
@@ -176,17 +209,47 @@ def levels(plot, fixed=None):
     return rows
 
 
+def floor(rows, least=0.1):
+    """The largest drop below VDD at which M1 and M2 keep the least Vds, by linear interpolation
+    between levels, and the gain there. None when the first level already falls short."""
+    drops = [float(row["drop_v"]) for row in rows]
+    heads = [float(row["min_vds_gm_v"]) for row in rows]
+    gains = [float(row["gain_db"]) for row in rows]
+    if heads[0] < least:
+        return None
+    for index in range(1, len(rows)):
+        if heads[index] < least:
+            share = (heads[index - 1] - least) / (heads[index - 1] - heads[index])
+            drop = drops[index - 1] + share * (drops[index] - drops[index - 1])
+            return drop, gains[index - 1] + share * (gains[index] - gains[index - 1])
+    return drops[-1], gains[-1]
+
+
 def table(folders):
-    """Prints every run's levels under the given signoff sim output folders, one line a level."""
+    """Prints every run's levels under the given signoff sim output folders, one line a level, then
+    each run's floor of the gate level."""
     columns = ("vgh_v", "gain_db", "min_vds_gm_v", "d1_flat_v", "d1_dip_v", "d2_flat_v", "d2_dip_v",
                "gate_high_v", "if_level_v", "power_mw")
-    print(f"{'run':44} {'drop_v':>6} " + " ".join(f"{name:>12}" for name in columns))
+    runs = []
     for folder in folders:
-        for path in sorted(Path(folder).glob("spec/gatelevel/*/gate_level.csv")):
+        for path in sorted(Path(folder).glob("spec/*/*/*.csv")):
             with open(path, newline="") as stream:
-                for row in csv.DictReader(stream):
-                    print(f"{path.parent.name:44} {float(row['drop_v']):6.3f} "
-                          + " ".join(f"{float(row[name]):12.4f}" for name in columns))
+                rows = list(csv.DictReader(stream))
+            if rows and "drop_v" in rows[0]:
+                runs.append((path.parent.name, rows))
+    print(f"{'run':48} {'drop_v':>6} " + " ".join(f"{name:>12}" for name in columns))
+    for name, rows in runs:
+        for row in rows:
+            print(f"{name:48} {float(row['drop_v']):6.3f} " + " ".join(f"{float(row[column]):12.4f}" for column in columns))
+    print()
+    print(f"{'run':48} {'floor: drop at 0.1 V':>21} {'gain there':>11}")
+    for name, rows in runs:
+        if len(rows) < 2:
+            continue
+        found = floor(rows)
+        text = f"{'under 0.1 V at VDD':>21} {'':>11}" if found is None else f"{found[0] * 1000:18.0f} mV {found[1]:8.2f} dB"
+        limit = "" if found is None or found[0] < float(rows[-1]["drop_v"]) else " (holds at every level)"
+        print(f"{name:48} {text}{limit}")
     return 0
 
 
@@ -199,19 +262,28 @@ def main(argv=None):
         return table(args.table)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     fixed = float(os.environ["SIGNOFF_DROP"]) if "SIGNOFF_DROP" in os.environ else None
+    pullup = float(os.environ["SIGNOFF_PULLUP_W"]) if "SIGNOFF_PULLUP_W" in os.environ else None
+    tones = int(float(os.environ.get("SIGNOFF_TONES", 1)))
+    if tones == 2 and fixed is None:
+        return bench.fail("headroom", "a two-tone run needs a fixed drop (--at drop=...)")
     try:
         if args.raw:
             raw = Path(args.raw)
         else:
             code_a = int(float(os.environ.get("SIGNOFF_CODE_A", 0)))
             code_b = int(float(os.environ.get("SIGNOFF_CODE_B", 0)))
-            bench.run_deck(folder, "gate_level", deck(**bench.settings(), code_a=code_a, code_b=code_b, fixed=fixed),
-                           timeout=2400, strict=True)
-            raw = folder / "gate_level.raw"
-        rows = levels(rawfile.last(raw, "transient"), fixed)
+            text = deck(**bench.settings(), code_a=code_a, code_b=code_b, fixed=fixed, pullup=pullup, tones=tones)
+            bench.run_deck(folder, "headroom", text, timeout=2400, strict=True)
+            raw = folder / "headroom.raw"
+        plot = rawfile.last(raw, "transient")
+        if tones == 2:
+            result = two_tone(plot["time"], plot["vrf"], plot["vif"], LO, RF, RF2, SETTLE)
+            return bench.print_figures({"gain_db": result.gain_db, "iip3_dbm": result.iip3_dbm,
+                                        "iip2_dbm": result.iip2_dbm})
+        rows = levels(plot, fixed)
     except (rawfile.RawError, MeasureError, KeyError, ValueError, OSError) as error:
-        return bench.fail("gate_level", error)
-    with open(folder / "gate_level.csv", "w", newline="") as stream:
+        return bench.fail("headroom", error)
+    with open(folder / "headroom.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)

@@ -159,6 +159,7 @@ Other targets, each of which writes its record into runs/:
 | `make iip2-trim` | all 64 code pairs of 20 samples on the model at tt and slow_cold in both ranges, IIP2 before and after, and how linear each pair's IM2 is over its codes |
 | `make model-im2` | transistor two-tones on the three samples of largest untrimmed IM2 in each range at tt and slow_cold, against the model |
 | `make im2-groups` | each sample's untrimmed IM2 split by offset group on the model, each group's sensitivity and sigma, and three levers weighed |
+| `make headroom` | the study of the gate level: the finals on an ideal rail stepped from VDD down to 300 mV below it at every corner and crossing, 20 samples at slow_cold hi, two-tones, and a wider pull-up switch in the finals |
 
 ## Tools
 
@@ -184,8 +185,8 @@ the estimated wire loads of the nets outside the core (LO gate lines, IF nets, I
 | Block | File | Main devices |
 |---|---|---|
 | Transconductor | tansy_gm.spice | M1, M2 W 80 um, L 0.25 um (gm/Id 21 at hi, 23 at lo), Rs 360 ohm of res_high_po (gm Rs near 0.75 at hi) |
-| Switching quad | tansy_quad.spice | four switches W 4 um (two fingers of 2 um), L 0.25 um, about 5 fF of gate each |
-| Tail and bias | tansy_tail.spice | 10 uA units of W 8 um (two fingers of 4 um), L 1 um, 6 always on and 14 switched by RANGE, replica of one half (five bars of twice Rs) for VB, IBLO sink |
+| Switching quad | tansy_quad.spice | four switches W 8 um (two fingers of 4 um), L 0.25 um, about 9 fF of gate each (4.5 fF at W 4 um) |
+| Tail and bias | tansy_tail.spice | 10 uA units of W 8 um (two fingers of 4 um), L 1 um, 6 always on and 14 switched by RANGE, replica of one half (five bars of twice Rs) for VB on 15 kohm that sets TAIL near 0.16 V, IBLO sink |
 | Core | tansy_core.spice | gm, quad and tail, the two 24 kohm RF bias resistors to VB |
 | Load | tansy_load.spice | res_high_po of 6.8 kohm at hi and 22 kohm at lo per side, PMOS bypass of the lo segment, 1.7 pF MIM per side switched in at hi |
 | LO driver | tansy_lodrv.spice | per side a 2 pF MIM, a push-pull squarer and pre-driver, and two starved finals with the trim legs, all biased from IBLO |
@@ -215,15 +216,18 @@ period, which left M1 at 15 mV at slow_cold hi. The attempts in between are in d
 
 - **Switch size.** The plan asks for a switch Vgs at Id/2 of 0.65 V or less. With the LO swinging rail
   to rail and 0.7 V dropped on the load, the on switch's Vds is about its Vgs less 0.7 V, so a
-  low-Vgs switch sits in triode and stops commutating. The switches are therefore small (W 4 um,
-  L 0.25 um), and headroom is judged by the least Vds of M1 and M2 over the run.
+  low-Vgs switch sits in triode and stops commutating. Headroom is judged by the least Vds of M1 and
+  M2 over the run. The switches were first kept small (W 4 um, L 0.25 um) for this reason. With the
+  gates' high level below VDD they stay out of triode at any width, so they are now W 8 um, which holds
+  D1 and D2 higher under the lower gate level (see Gate level and headroom).
 - **Rs of 360 ohm** instead of 500 ohm. gm Rs near 1 bought linearity that the specification does not
   need, and left 10.37 dB of gain at fast_hot hi before layout.
 - **RL at lo.** RL is 22 kohm rather than 23 kohm, so that the lo IF pole stays above 6 MHz at ss with
   res high, 85 C and 1.62 V. It costs about 0.4 dB of lo gain.
 - **Replica.** The replica of one transconductor half stands on a res_high_po resistor rather than on a
   tail unit, because a current-fed replica on a saturated current source has no defined node between
-  them. The replica's 10 uA is steered so that TAIL sits near 0.21 V in both ranges.
+  them. The replica's 10 uA is steered so that TAIL sits near 0.16 V in both ranges, 40 mV or more
+  above the legs' Vdsat at every corner.
 - **RF bias resistors** sit in tansy_core, next to the pair and the replica that sets VB.
 - **S1 and S2 are ports of tansy_gm,** so that they keep their names in the extracted core, where the
   conv bench reads the Vds of M1 and M2.
@@ -234,6 +238,53 @@ period, which left M1 at 15 mV at slow_cold hi. The attempts in between are in d
   ten copies of Rs are five of the same bars in series, because a series split would add the kit's
   head resistance of about 115 ohm a segment.
 - **Squarer and pre-driver push-pull** instead of starved on one side, for matching (see LO driver).
+
+### Gate level and headroom
+
+The high level of the four switch gates (VGH) is to be set below VDD by a replica-referenced rail for
+the LO finals, so that the on switches leave triode. A lower gate level lowers D1 and D2 and with them
+the least Vds of M1 and M2, which is least at the LO crossings, where D1 dips. The quad and the tail are
+sized for that level: the switches are W 8 um instead of 4 um, and TAIL sits near 0.16 V instead of
+0.21 V.
+
+We measured this with a study, not a bench (`make headroom`, studies/headroom.py, runs/headroom.txt).
+A copy of the top level runs the four finals' pull-up stacks from an ideal rail VGH, with their starve
+bias shifted along, so the gates swing to VGH with the driver's own edges. One transient of the whole IP
+on the extracted core steps VGH from VDD down to 300 mV below it in 50 mV steps, and each step gives the
+gain, the least Vds of M1 and M2 and the flat and dip levels of D1 and D2. The table gives, in hi at code
+0, the largest drop below VDD at which M1 and M2 keep 0.1 V (the floor of the gate level), and the figures
+at 150 mV below VDD (100 mV at slow_cold, the top of that corner's window). Both pairs at -4 and at +3
+move the least Vds by under 1 mV at slow_cold and both hot res-high crossings.
+
+| Corner | Floor, drop below VDD | Least Vds at the drop shown | D1 flat, dip | Gain at the drop shown | Gain, gates at VDD |
+|---|---|---|---|---|---|
+| tt | over 300 mV | 0.339 V (150 mV) | 0.703, 0.540 V | 12.78 dB | 12.68 dB |
+| slow_cold | 170 mV | 0.164 V (100 mV) | 0.552, 0.368 V | 13.66 dB | 13.51 dB |
+| fast_hot | over 300 mV | 0.590 V (150 mV) | 0.895, 0.776 V | 11.65 dB | 11.59 dB |
+| ss, res low, 85 C, 1.62 V | over 300 mV | 0.261 V (150 mV) | 0.553, 0.430 V | 11.32 dB | 11.29 dB |
+| ff, res high, 85 C, 1.62 V | 232 mV | 0.157 V (150 mV) | 0.561, 0.405 V | 12.06 dB | 9.78 dB |
+| ss, res high, 85 C, 1.62 V | 251 mV | 0.182 V (150 mV) | 0.539, 0.411 V | 12.41 dB | 10.89 dB |
+| ff, res low, 85 C, 1.62 V | over 300 mV | 0.262 V (150 mV) | 0.583, 0.436 V | 11.54 dB | 11.49 dB |
+
+Over the 20 mismatch samples at slow_cold hi with VGH 100 mV below VDD, M1 and M2 keep 0.131 to
+0.205 V (sigma 20 mV, worst sample 11), so mismatch takes 34 mV from the nominal 0.164 V. The
+recommended floor is therefore 130 mV below VDD at slow_cold (VGH at least 1.49 V), where the nominal
+least Vds of 0.134 V leaves the worst sample at 0.1 V if mismatch takes the same 34 mV there, 230 mV below VDD at the ff res-high crossing
+and 250 mV at the ss res-high crossing (nominal figures), and 300 mV or more elsewhere.
+
+In lo M1 and M2 keep 0.184 V or more at 300 mV below VDD at every corner and crossing run (fast_hot lo
+is left out, with 0.8 V at VDD), and the lo gain rises as the level falls.
+
+With the gates at VDD the W 8 um switches sit in triode at the hot res-high crossings. At ff, res high,
+85 C, 1.62 V the gain falls to 9.78 dB in hi and 7.37 dB in lo (10.88 and 10.45 dB with W 4 um), and it
+reaches 10.4 dB only about 45 mV (hi) and 76 mV (lo) below VDD, by interpolation between the 50 mV
+steps (13.94 dB in lo at 150 mV). At ss, res high, 85 C, 1.62 V the lo gain is 10.70 dB at VDD and
+13.17 dB at 50 mV below. The wider quad therefore needs the lower gate level, and the level at that
+crossing has a ceiling of about 80 mV below VDD as well as its floor of 230 mV.
+
+The supply power at tt, counting the rail's current at VGH, is 0.880 mW (lo) and 1.126 mW (hi) with
+the gates at VDD, because the wider gates take about 25 uW more from the LO chain, and 0.856 and
+1.101 mW with VGH 150 mV below VDD.
 
 ### Noise estimate
 
@@ -305,11 +356,13 @@ and explicit wires, into build/layout. `make core` builds it and signs it off.
 
 - M1 and M2 are ten two-finger units of W 10 um in the order D A B B A A B B A D, common centroid, with
   shorted dummies at the ends.
-- Each switch is two fingers of 2 um, and the N switch of each pair is the P switch placed as its
+- Each switch is two fingers of 4 um, and the N switch of each pair is the P switch placed as its
   mirror image about the pair's axis, with a dummy finger at each end of the pair. The four LO lines
   are drawn alike. Every LO riser has a grounded metal 4 riser 1.2 um outside it and a second one a
   6.2 um gap further out, and a grounded metal 3 track separates the RF gate tracks from the LO tracks.
-  In the extraction the P and N lines of each pair differ by 5 aF at most against any net.
+  Each pair has its own substrate tap rows, symmetric about its axis, under its LO tracks. In the
+  extraction the P and N lines of each pair differ by 5.5 aF at most against any net, taken mirrored
+  (IFP for IFN).
 - The tail legs, the reference diode and the LO-driver sink are one diffusion of 25 two-finger units
   with the reference in the middle.
 - One row of eleven identical res_high_po bars (W 2.85 um, L 5.06 um): a dummy, two replica bars, Rs1a,
