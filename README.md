@@ -91,7 +91,9 @@ A model bench run took 34 to 41 s of extraction and 1.4 to 2.0 s for the model t
 
 The drawn core alone (signoff/tansy_core.toml): zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 200 uA (hi) and 60 uA
-(lo) at every corner against the 10% limit. The planted layout fault is caught by LVS.
+(lo) at every corner against the 10% limit. The planted layout fault is caught by LVS. On the redrawn
+core with W 8 um switches and TAIL near 0.16 V, `make core` ends SIGNOFF PASS with the tail current
+within 2.99% to 3.98%.
 
 ### Recorded runs
 
@@ -115,6 +117,7 @@ commit a9cbc6c.
 | `make iip2-trim` (runs/iip2_trim.txt) | model, all 64 code pairs of 20 samples. Worst IIP2 before and after the best code pair: 34.92 and 35.13 dBm (tt hi), 20.89 and 21.05 dBm (tt lo), 24.21 and 24.44 dBm (slow_cold hi), 15.92 and 16.10 dBm (slow_cold lo). Pair A's IM2 per code is a median 0.90, 3.52, 2.74 and 11.2 uV, and the code furthest from the pair's straight line lies 0.17 to 12.4 steps off it, depending on the sample; pair B's step is a median 0.22 to 2.0 uV and lies within the scatter of the codes. So the IM2 per code is not linear within half a step, and the trim bench's chord from -4 to +3 is a coarse guide that its joint-code confirmation checks |
 | `make model-im2` (runs/model_im2.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
 | `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
+| `make headroom` (runs/headroom.txt) | study, finals on an ideal rail, extracted core of this circuit (W 8 um switches, TAIL near 0.16 V). M1 and M2 keep 0.1 V in hi down to 170 mV below VDD at slow_cold, 232 mV at ff with res high, 85 C, 1.62 V and 251 mV at ss with res high, and 300 mV or more at the other corners and in lo; the codes -4 and +3 move this by under 1 mV. 20 samples at slow_cold hi, 100 mV below VDD: 0.131 to 0.205 V. IIP3 -3.35 dBm (slow_cold) and -5.25 dBm (ss res high hot). Gain at ff res high hot with the gates at VDD 9.78 dB (hi) and 7.37 dB (lo) |
 `.ci/run` took 1874 s (31 min) on 8 cores for commit f426e35, tests and both sign-off runs included, on
 an otherwise idle machine, and 1909 s for commit 7f812f3, which only shares one checked model run
 between the benches. The 120 trim runs, the six model runs and the model fault take about 15 minutes
@@ -281,6 +284,15 @@ reaches 10.4 dB only about 45 mV (hi) and 76 mV (lo) below VDD, by interpolation
 steps (13.94 dB in lo at 150 mV). At ss, res high, 85 C, 1.62 V the lo gain is 10.70 dB at VDD and
 13.17 dB at 50 mV below. The wider quad therefore needs the lower gate level, and the level at that
 crossing has a ceiling of about 80 mV below VDD as well as its floor of 230 mV.
+
+A two-tone at -30 dBm per tone in hi, with the same ideal rail, gives IIP3 of -3.35 dBm at slow_cold
+(100 mV below VDD) and -5.25 dBm at ss, res high, 85 C, 1.62 V (150 mV below), against -8 dBm, and with
+no mismatch IIP2 of 76.3 and 72.9 dBm.
+
+A wider pull-up switch in the finals (XMPW W 8 um in place of 6 um, which raises the crossing level)
+adds 33 mV to M1 at slow_cold hi 100 mV below VDD (0.197 V) and moves the floor there from 170 to
+202 mV, for 0.15 to 0.18 dB of lo gain at ff, res high, 85 C, 1.62 V at 50 to 150 mV below VDD. With the
+gate level below VDD it is worth taking, because the lo gain there then sits well above 10.4 dB.
 
 The supply power at tt, counting the rail's current at VGH, is 0.880 mW (lo) and 1.126 mW (hi) with
 the gates at VDD, because the wider gates take about 25 uW more from the LO chain, and 0.856 and
