@@ -6,7 +6,7 @@ import pytest
 from measure.spectrum import MeasureError
 from studies import headroom
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def rows(heads):
