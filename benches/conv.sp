@@ -45,9 +45,14 @@ Cifp ifp 0 1p
 Cifn ifn 0 1p
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.s1) v(xdut.xcore.s2)
+.save v(xdut.loap) v(xdut.loan) v(xdut.lobp) v(xdut.lobn)
 .tran 20p 1.3u 0 20p
 
 .control
+* switch Vds and Vdsat, found in the netlist that this run simulates
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m measure.switch_margin cells.spice switches.ngs
+source switches.ngs
+save $switch_vectors
 run
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
@@ -55,6 +60,12 @@ let isupply = -i(vdd)
 let vsupply = v(vdd)
 let vds_m1 = v(xdut.xcore.d1) - v(xdut.xcore.s1)
 let vds_m2 = v(xdut.xcore.d2) - v(xdut.xcore.s2)
-write conv.raw time vif vrf isupply vsupply vds_m1 vds_m2
+let d1 = v(xdut.xcore.d1)
+let d2 = v(xdut.xcore.d2)
+let loap = v(xdut.loap)
+let loan = v(xdut.loan)
+let lobp = v(xdut.lobp)
+let lobn = v(xdut.lobn)
+write conv.raw time vif vrf isupply vsupply vds_m1 vds_m2 d1 d2 loap loan lobp lobn $switch_vectors
 .endc
 .end

@@ -18,8 +18,8 @@ IINJ 0 in dc 0 ac 0
 * The pre-driver with its two finals at code 0 and gate plus wire loads.
 XPD out pd np vdd 0 tansy_lodrv_predrv
 Cwpd pd 0 5f
-XFP pd gp iblo nb 0 vdd vdd vdd 0 vdd vdd vdd vdd 0 tansy_lodrv_final
-XFN pd gn iblo nb vdd 0 0 0 vdd 0 0 0 vdd 0 tansy_lodrv_final
+XFP pd gp iblo nb 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 tansy_lodrv_final
+XFN pd gn iblo nb vdd 0 0 0 vdd 0 0 0 vdd vdd 0 tansy_lodrv_final
 CGP gp 0 50f
 CGN gn 0 50f
 

@@ -224,6 +224,43 @@ by the finals of the first cut (last notes of this section).
   codes -4, 0 and +3 (``make trim-reach``), where the crossing level of pair B at code 0 spreads
   over 0.27 to 0.60 of VDD instead of 0.41 to 0.80.
 
+Gate level
+----------
+
+- **Switch Vdsat read from a sourced save list.** ngspice 45 runs a ``save`` of device vectors from a
+  sourced ``*ng_script`` file, lists it in ``status`` and then writes nothing for it. The script of
+  measure/switch_margin.py now sets a variable, ``switch_vectors``, and the conv deck saves and
+  writes ``$switch_vectors`` itself. The post fails on any missing vector.
+- **Switches already saturated by the model's Vdsat.** With the gates at VDD the least Vds - Vdsat of
+  the on switches over the flat part of their on half was 0.123 V (hi) and 0.101 V (lo) at tt,
+  0.089 and 0.067 V at slow_cold and 0.167 and 0.150 V at fast_hot (conv on the circuits of commit
+  d95cc94, extracted core). BSIM4's Vdsat includes velocity saturation (0.18 to 0.19 V at 100 uA
+  at tt), and its Vth at D1's body bias is 0.84 V at tt, so Vgs - Vth is 0.23 V against a Vds of
+  0.37 V. The hand estimate of a triode switch took Vth near 0.6 V. The lower gate level is kept for
+  the IM2 lever measured on transistors, and conv prints Vds - (Vgs - Vth) beside the switch margin.
+- **A level that copies the IF and adds a switch threshold fails the hot crossings.** VDD - VH is then
+  the IF drop plus the offset less the threshold, which is largest at ff with res high, 85 C and
+  1.62 V (about 0.45 V below VDD by hand), exactly where M1 keeps 0.181 V at VDD. In a scratch run of
+  the first replica (IF copy, NMOS threshold, PMOS clamp) VGH fell to 1.23 V at slow_cold, because the
+  stack of the IF drop, the offset and a PMOS Vsg of 1.1 V does not fit in 1.62 V. The rail is now an
+  offset below VDD whose replica runs out of headroom at low supply (next items).
+- **Rail latched low at slow_cold.** PBH is a diode on VGH. With a feed of 55 uA at slow_cold the
+  finals drew more than the feed, VGH sagged, PBH fell to 0.05 V and the finals' starve current rose,
+  so VGH settled at 1.23 V (scratch conv run). The sinks of the level block now keep the 4 um finger
+  of XMNS (a 1 um sink gave 30% less than its ratio), and the feed gives 80 uA at slow_cold and about
+  110 uA at tt (DC study of the level block with a current load).
+- **Offset held at 1.62 V.** A fixed offset of 0.13 V took M1 to 0.107 V at slow_cold hi and 0.136 V
+  at ff with res high, 85 C and 1.62 V (scratch conv runs), where the switches are in triode and D1
+  follows the IF. An NMOS diode (MKN) in the replica branch starves the branch when VDD is low
+  against Vsg + Vgs, so the offset shrinks at slow_cold, where the feed then sets VGH about 35 mV
+  below VDD. A level made of a resistor drop and a PMOS threshold could not be low at tt and high at
+  ff, 85 C and 1.62 V at once, because both thresholds fall by about 0.2 V between the two.
+- **Feed current against power.** The feed must exceed the finals' draw at slow_cold (57 uA there, 64
+  uA at tt and 78 uA at fast_hot with the gates at VDD, scratch runs), so the clamp burns about
+  45 uA at tt, and power_lo rose from 0.856 to 0.956 mW (conv, tt, lo). A smaller feed made VGH
+  follow the load, and so the code. The squarers now idle at 50 uA (W 20 um) and the pre-drivers at
+  50 uA (W 10 um).
+
 Drawn core
 ----------
 

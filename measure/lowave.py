@@ -17,9 +17,12 @@ import numpy as np
 from . import bench, rawfile
 from .lodrv import timing
 from .startup import crossings
+from .switch_margin import levels as gate_levels
 
 LO = 431.92e6
 CODES = list(range(-4, 4))
+LEVEL_CODES = (-4, 0, 3)
+PAIR_GATES = {"a": ("loap", "loan"), "b": ("lobn", "lobp")}
 SETTLE = 1.2e-6
 STEP = 80e-9
 EDGE = 1e-9
@@ -71,7 +74,7 @@ Vrange range 0 {range_volts}
 xdut rfp rfn lop lon ifp ifn iref range ta2 ta1 ta0 tb2 tb1 tb0 vdd 0 tansy_mixer
 Cifp ifp 0 1p
 Cifn ifn 0 1p
-.save v(xdut.loap) v(xdut.loan) v(xdut.lobp) v(xdut.lobn)
+.save v(xdut.loap) v(xdut.loan) v(xdut.lobp) v(xdut.lobn) v(xdut.xlodrv.vgh)
 .tran 10p {stop:.4e} {SETTLE - 0.1e-6:.4e} 10p
 .control
 set num_threads=1
@@ -80,7 +83,8 @@ let loap = v(xdut.loap)
 let loan = v(xdut.loan)
 let lobp = v(xdut.lobp)
 let lobn = v(xdut.lobn)
-write lowave.raw time loap loan lobp lobn
+let vgh = v(xdut.xlodrv.vgh)
+write lowave.raw time loap loan lobp lobn vgh
 .endc
 .end
 """
@@ -113,6 +117,48 @@ def edges(time, gates, start, stop, vdd, frequency=LO):
         levels[pair] = float(np.mean(np.interp(places, span, gates[one][inside]))) / vdd
     return {"rise_share": float(np.mean(rises)), "fall_share": float(np.mean(falls)), "duty": float(np.mean(duties)),
             "cross_a_share": levels["a"], "cross_b_share": levels["b"]}
+
+
+def code_label(code):
+    return f"m{-code}" if code < 0 else f"p{code}"
+
+
+def gate_levels_at_codes(time, gates, steps, codes=LEVEL_CODES):
+    """Each gate's low and high levels and each pair's two crossing levels, in volts, over the second
+    half of the pair's steps at codes, and the move of each gate's high level over those codes in
+    mV. The up crossing is where the pair's first gate rises through the second."""
+    figures, highs = {}, {}
+    for pair, code, start, stop in steps:
+        if code not in codes:
+            continue
+        inside = (time >= (start + stop) / 2) & (time <= stop)
+        one, other = PAIR_GATES[pair]
+        label = f"{pair}_{code_label(code)}"
+        for name in (one, other):
+            low, high = gate_levels(gates[name][inside])
+            figures[f"{name}_low_{label}_v"], figures[f"{name}_high_{label}_v"] = low, high
+            highs.setdefault(name, []).append(high)
+        difference = gates[one][inside] - gates[other][inside]
+        for going, word in ((True, "up"), (False, "down")):
+            places = crossings(time[inside], difference, 0.0, going)
+            if len(places) < 2:
+                raise ValueError(f"the gates of pair {pair} do not cross at code {code}")
+            figures[f"cross_{word}_{label}_v"] = float(np.mean(np.interp(places, time[inside], gates[one][inside])))
+    for pair, names in PAIR_GATES.items():
+        moves = [np.ptp(highs[name]) for name in names if len(highs.get(name, [])) == len(codes)]
+        if len(moves) != len(names):
+            raise ValueError(f"pair {pair} lacks a step at one of the codes {codes}")
+        figures[f"high_move_{pair}_mv"] = float(max(moves)) * 1e3
+    return figures
+
+
+def rail(time, rail_wave, stop, frequency=LO):
+    """Least and mean rail level over the last whole LO period before stop."""
+    inside = (time >= stop - 1.0 / frequency) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError("the rail has too few samples in its period")
+    span, values = time[inside], rail_wave[inside]
+    return {"rail_min_v": float(np.min(values)), "rail_mean_v": float(np.trapezoid(values, span) / (span[-1] - span[0]))}
 
 
 def wrap(phase):
@@ -188,6 +234,8 @@ def main(argv=None):
         vdd = float(os.environ.get("SIGNOFF_VDD", 0)) or float(max(np.max(wave) for wave in gates.values()))
         shape = edges(plot["time"], gates, SETTLE - 60e-9, SETTLE, vdd)
         rows = measure(plot["time"], {"a": gates["loap"] - gates["loan"], "b": gates["lobn"] - gates["lobp"]}, schedule())
+        levels = gate_levels_at_codes(plot["time"], gates, schedule())
+        levels.update(rail(plot["time"], plot["vgh"], SETTLE))
     except (rawfile.RawError, KeyError, ValueError, OSError) as error:
         return bench.fail("lowave", error)
     with open(folder / "lowave.csv", "w", newline="") as stream:
@@ -195,11 +243,11 @@ def main(argv=None):
         writer.writerow(["pair", "code", "rise_shift_ps", "fall_shift_ps", "duty_change"])
         writer.writerows(rows)
     bench.print_figures(shape, ".4g")
+    bench.print_figures(levels, ".4g")
     for pair in "ab":
         mine = [row for row in rows if row[0] == pair]
         for _, code, rise, fall, duty in mine:
-            label = f"m{-code}" if code < 0 else f"p{code}"
-            print(f"shift_{pair}_{label}_ps = {(fall - rise) / 2:.4g}")
+            print(f"shift_{pair}_{code_label(code)}_ps = {(fall - rise) / 2:.4g}")
         print(f"monotonic_{pair} = {int(monotonic([(fall - rise) / 2 for _, _, rise, fall, _ in mine]))}")
     return 0
 

@@ -70,8 +70,8 @@ def model_gain(folder, tables, gates_a, gates_b, name="conv"):
 # TRANSISTOR RUN OF THE CONV DECK
 
 def conv_deck(settings, code_a, code_b):
-    """benches/conv.sp with the bench's parameters, the project's absolute include and D1, D2 written out."""
-    text = CONV.read_text()
+    """benches/conv.sp with the bench's parameters and the project's absolute paths."""
+    text = CONV.read_text().replace("$ROOT", str(settings["root"]))
     lines = text.splitlines()
     body = []
     for line in lines[1:]:
@@ -79,15 +79,12 @@ def conv_deck(settings, code_a, code_b):
             line = f".param vdd={settings['vdd']} range={settings['range_volts'] / settings['vdd']:g} code_a={code_a} code_b={code_b}"
         elif line.startswith(".include ../circuits/"):
             line = f".include {settings['root']}/circuits/{line.split('/')[-1]}"
-        elif line.startswith("write conv.raw"):
-            body += ["let d1 = v(xdut.xcore.d1)", "let d2 = v(xdut.xcore.d2)"]
-            line += " d1 d2"
         elif line.strip() == ".control":
             body.append(line)
             line = "set num_threads=1"
         body.append(line)
-    if not any(line.startswith("write conv.raw") for line in body):
-        raise MeasureError(f"{CONV} writes no conv.raw")
+    if not any(line.startswith("write conv.raw") and " d1 d2" in line for line in body):
+        raise MeasureError(f"{CONV} writes no conv.raw with D1 and D2")
     return "\n".join([lines[0], f".include {settings['header']}", f".include {settings['netlist']}", *body]) + "\n"
 
 

@@ -107,3 +107,48 @@ def test_duty_change_from_phases_on_uneven_grid():
         assert duty == pytest.approx(2 * shift / PERIOD, abs=2e-5)
     minus_four = [duty for pair, code, _, _, duty in rows if pair == "a" and code == -4][0]
     assert minus_four < 0
+
+
+def single_ended(time, highs):
+    """Complementary gates of both pairs; the high level of pair A's gates is highs(code) during its steps."""
+    waves = differential(time, {"a": lambda code: 0.0, "b": lambda code: 0.0})
+    high = np.full_like(time, 1.65)
+    for pair, code, start, stop in lowave.schedule():
+        if pair == "a":
+            high[(time >= start) & (time < stop)] = highs(code)
+    gates = {}
+    for pair, (one, other) in lowave.PAIR_GATES.items():
+        level = high if pair == "a" else np.full_like(time, 1.65)
+        gates[one] = level * (1 + waves[pair]) / 2
+        gates[other] = level * (1 - waves[pair]) / 2
+    return gates
+
+
+def test_gate_levels_and_high_move():
+    time = np.arange(lowave.SETTLE - 0.1e-6, lowave.schedule()[-1][3], 1e-12)
+    gates = single_ended(time, lambda code: 1.65 + 1e-3 * code)
+    figures = lowave.gate_levels_at_codes(time, gates, lowave.schedule())
+    assert figures["loap_high_a_m4_v"] == pytest.approx(1.646, abs=1e-4)
+    assert figures["loan_high_a_p3_v"] == pytest.approx(1.653, abs=1e-4)
+    assert figures["lobn_low_b_p0_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["high_move_a_mv"] == pytest.approx(7.0, abs=0.1)
+    assert figures["high_move_b_mv"] == pytest.approx(0.0, abs=0.1)
+    # complementary gates cross at half their swing, both ways
+    assert figures["cross_up_a_m4_v"] == pytest.approx(1.646 / 2, abs=2e-3)
+    assert figures["cross_down_b_p0_v"] == pytest.approx(1.65 / 2, abs=2e-3)
+
+
+def test_gate_levels_need_every_code():
+    time = np.arange(lowave.SETTLE - 0.1e-6, lowave.schedule()[-1][3], 1e-12)
+    gates = single_ended(time, lambda code: 1.65)
+    steps = [step for step in lowave.schedule() if not (step[0] == "b" and step[1] == 3)]
+    with pytest.raises(ValueError):
+        lowave.gate_levels_at_codes(time, gates, steps)
+
+
+def test_rail_droop_over_one_period():
+    time = np.arange(0.0, 20 * PERIOD, 1e-12)
+    dips = 1.65 - 0.02 * np.maximum(0.0, np.cos(4 * np.pi * time / PERIOD)) ** 50
+    figures = lowave.rail(time, dips, 20 * PERIOD)
+    assert figures["rail_min_v"] == pytest.approx(1.63, abs=1e-4)
+    assert 1.645 < figures["rail_mean_v"] < 1.65
