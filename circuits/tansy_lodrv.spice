@@ -30,7 +30,7 @@ XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 * The sinks keep the 4 um finger of XMNS, because the narrow-width shift of a 1 um sink cost 30%.
 XMPL PL PL VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion keeps the feed's Vdsat near 0.1 V
 XMSL PL NS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
-XCPL PL VDD sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCPL PL VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ to VSS, so that the feed starts fully on; to VDD it held PL high for 700 ns
 
 * replica of the clamp, an offset below VDD
 XROFF VDD DO VSS sky130_fd_pr__res_high_po w=0.35 l={loff} $ the offset
