@@ -261,6 +261,12 @@ Gate level
   follow the load, and so the code. The squarers now idle at 50 uA (W 20 um) and the pre-drivers at
   50 uA (W 10 um).
 
+- **Start-up of 1012 ns at slow_cold.** The feed's bias line PL was decoupled to VDD, so it rose with
+  the supply ramp and then fell at the 4 uA of its sink through about 2 pF, which held the feed off and
+  VGH near 0 V for 900 ns (startup bench, slow_cold, with VGH saved in a scratch copy). With the MIM
+  to VSS the feed starts fully on, and lo_startup is 585 ns at slow_cold, 414 ns at tt and 291 ns at
+  fast_hot (``signoff sim signoff/tansy_mixer.toml startup --corner slow_cold,tt,fast_hot``).
+
 Drawn core
 ----------
 
