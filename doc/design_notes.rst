@@ -254,7 +254,11 @@ Gate level
   follows the IF. An NMOS diode (MKN) in the replica branch starves the branch when VDD is low
   against Vsg + Vgs, so the offset shrinks at slow_cold, where the feed then sets VGH about 35 mV
   below VDD. A level made of a resistor drop and a PMOS threshold could not be low at tt and high at
-  ff, 85 C and 1.62 V at once, because both thresholds fall by about 0.2 V between the two.
+  ff, 85 C and 1.62 V at once, because both thresholds fall by about 0.2 V between the two. At the
+  four crossings the rail now sits 62 to 82 mV below VDD, M1 keeps 0.138 V at worst (ff, res high,
+  85 C, 1.62 V, hi) and the gain rises there, to 13.60 dB in lo against 10.45 dB at VDD, while the
+  switch margin is -0.047 V at worst, printed and not gated (``signoff sim benches/crossings.toml conv``
+  at the four crossings, code 0).
 - **Feed current against power.** The feed must exceed the finals' draw at slow_cold (57 uA there, 64
   uA at tt and 78 uA at fast_hot with the gates at VDD, scratch runs), so the clamp burns about
   45 uA at tt, and power_lo rose from 0.856 to 0.956 mW (conv, tt, lo). A smaller feed made VGH
