@@ -263,7 +263,9 @@ Gate level
   uA at tt and 78 uA at fast_hot with the gates at VDD, scratch runs), so the clamp burns about
   45 uA at tt, and power_lo rose from 0.856 to 0.956 mW (conv, tt, lo). A smaller feed made VGH
   follow the load, and so the code. The squarers now idle at 50 uA (W 20 um) and the pre-drivers at
-  50 uA (W 10 um).
+  50 uA (W 10 um), which gives 0.847 mW (conv, tt, lo) and a duty-error sigma of 1.82 ps (A) and
+  1.73 ps (B) over 40 samples at tt against 1.48 and 1.62 ps before (``signoff sim
+  signoff/tansy_mixer.toml lodrv --corner tt --samples 40``).
 
 - **Start-up of 1012 ns at slow_cold.** The feed's bias line PL was decoupled to VDD, so it rose with
   the supply ramp and then fell at the 4 uA of its sink through about 2 pF, which held the feed off and
