@@ -62,28 +62,32 @@ def pullup_final(text, width):
 
 
 def study_driver(root, pullup=None):
-    """tansy_lodrv as drawn, with the finals' rail and PB taken from the ports VGH and PBG, and with
-    a pull-up switch of another width when pullup is given."""
+    """tansy_lodrv as drawn, with its gate-level block taken out: the finals' rail VGH becomes a port
+    and their starve line PBH follows it from IBLO, and the pull-up switch takes another width when
+    pullup is given."""
     text = (Path(root) / "circuits" / "tansy_lodrv.spice").read_text()
     found = re.search(r"(?ms)^\.subckt tansy_lodrv (.*?)^\.ends", text)
     if not found:
         raise ValueError("no tansy_lodrv subcircuit in circuits/tansy_lodrv.spice")
     lines = found.group(0).splitlines()
     lines[0] = lines[0].replace(".subckt tansy_lodrv ", ".subckt study_lodrv ") + " VGH"
+    levels = [number for number, line in enumerate(lines) if re.match(r"(?i)^x\S+ .* tansy_lodrv_level\b", line)]
+    if len(levels) != 1 or lines[levels[0]].split()[1:3] != ["VGH", "PBH"]:
+        raise ValueError("tansy_lodrv holds no single gate-level block driving VGH and PBH")
+    del lines[levels[0]]
     finals = 0
     for number, line in enumerate(lines):
         if re.match(r"(?i)^x\S+ .* tansy_lodrv_final\b", line):
             fields = line.split()
-            if fields[3] != "IBLO" or fields[13:15] != ["VDD", "VSS"]:
+            if fields[3] != "PBH" or fields[13:16] != ["VGH", "VDD", "VSS"]:
                 raise ValueError(f"unexpected final: {line}")
-            fields[3], fields[13] = "PBG", "VGH"
             if pullup is not None:
-                fields[15] = "study_lodrv_final"
+                fields[16] = "study_lodrv_final"
             lines[number] = " ".join(fields)
             finals += 1
     if finals != 4:
         raise ValueError(f"{finals} finals found in tansy_lodrv, not 4")
-    shift = "Bpbg PBG 0 v=v(IBLO)-v(VDD)+v(VGH)"
+    shift = "Bpbh PBH 0 v=v(IBLO)-v(VDD)+v(VGH)"
     driver = "\n".join(lines[:-1] + [shift, lines[-1]])
     return driver if pullup is None else pullup_final(text, pullup) + "\n\n" + driver
 

@@ -28,16 +28,17 @@ def test_driver_puts_only_the_finals_on_the_rail():
     text = headroom.study_driver(ROOT)
     finals = [line.split() for line in text.splitlines() if line.startswith("XF")]
     assert len(finals) == 4
-    assert all(fields[3] == "PBG" and fields[13] == "VGH" and fields[15] == "tansy_lodrv_final" for fields in finals)
+    assert all(fields[3] == "PBH" and fields[13] == "VGH" and fields[16] == "tansy_lodrv_final" for fields in finals)
     squarers = [line for line in text.splitlines() if line.startswith(("XSQ", "XPD", "XI", "XBIAS"))]
-    assert squarers and not any("VGH" in line or "PBG" in line for line in squarers)
+    assert squarers and not any("VGH" in line or "PBH" in line for line in squarers)
+    assert "tansy_lodrv_level" not in text.split(".subckt study_lodrv")[1]
 
 
 def test_driver_with_another_pullup():
     text = headroom.study_driver(ROOT, 8.0)
     assert ".subckt study_lodrv_final " in text
     assert "XMPW OUT IN VU VDD sky130_fd_pr__pfet_01v8 w=8 " in text
-    assert sum(line.split()[15] == "study_lodrv_final" for line in text.splitlines() if line.startswith("XF")) == 4
+    assert sum(line.split()[16] == "study_lodrv_final" for line in text.splitlines() if line.startswith("XF")) == 4
 
 
 def test_rail_steps_down_once_a_level():
