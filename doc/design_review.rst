@@ -293,7 +293,7 @@ itself is sized in the next stage.
      - D1 and D2 are states of the model, integrated on their capacitance from AC solves between DC tables
        of small blocks with the drain nodes free. The quasi-static reading of the same tables is printed
        beside the model with the number of LO states that have no DC solution inside the tables.
-     - model bench (model_gain_hi, model_gain_lo, qs_ figures); runs/model_im2.txt
+     - model bench (model_gain_hi, model_gain_lo, qs_ figures); runs/model_im2_codes.txt
      - yes
    * - R4-3
      - A 3 dB band on the model's IM2 and on its change per code lets their ratio lie between 0.5 and 2, so
@@ -302,7 +302,7 @@ itself is sized in the next stage.
      - The model is accepted on that ratio within 1.2 dB and 8 degrees, on the three samples of largest
        untrimmed IM2 in each range at tt and slow_cold. A trim row counts as met only where a transistor
        two-tone at the chosen codes also reaches +50 dBm.
-     - ``make model-im2`` (runs/model_im2.txt)
+     - ``make model-im2-codes`` (runs/model_im2_codes.txt, on the circuit of commit d95cc94)
      - yes, unmet in 24 of 24 ratios
    * - R4-4
      - The pairs share the starve lines, so one pair's code moves the other's edges, and a model built from
@@ -321,3 +321,88 @@ itself is sized in the next stage.
        trim run and the clean-clone CI are timed.
      - .ci/run time in the README; runs/iip2_trim.txt
      - yes
+
+Fourth-stage plan
+-----------------
+
+The fourth-stage plan was reviewed against the third stage's circuits and records. Its findings are
+kept here with the runs that cover them on the circuit with the gate-level rail, the W 8 um quad and
+TAIL near 0.16 V. Rows whose cover is the trim of the next stage say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 24 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R5-1
+     - At the hot 1.62 V crossings with res high a switch margin of 50 mV puts D1's flat level so low
+       that M1 keeps under 0.1 V.
+     - serious
+     - The rail's offset collapses at low supply, so VGH stays about 40 mV below VDD at slow_cold and 70 to 90 mV below at
+       the hot 1.62 V crossings, and
+       the quad and tail were resized for headroom. The switch margin is gated at tt, slow_cold and
+       fast_hot and printed at the crossings, where the headroom wins.
+     - ``make crossings`` (runs/crossings.txt): least Vds of M1, gain and switch margin at the four
+       crossings, both ranges, codes -4, 0 and +3; ``make twotone`` for IIP3 at the hot res-high crossing
+     - yes
+   * - R5-2
+     - The trim's authority was thought to pass through zero between VDD and 150 mV below it.
+     - serious
+     - The authority of a fourfold slowed fall was measured against the gate level before the level
+       was chosen. On the nominal circuit it keeps its sign from VDD to 300 mV below at tt (both ranges)
+       and slow_cold lo, and changes sign at slow_cold hi only below 150 mV, past M1's headroom floor.
+     - ``make gate-level`` (runs/gate_level.txt), transistors at 50 mV steps beside the model at 25 mV
+       steps; the largest sample and fast_hot are not run
+     - partly
+   * - R5-3
+     - A band on each run's IM2 does not bound the residual that the trim leaves.
+     - serious
+     - The model is accepted on the untrimmed IM2 first (this stage) and on code differences in the
+       next stage.
+     - ``make model-im2`` (runs/model_im2.txt) for the untrimmed IM2; the differences are the next
+       stage's
+     - partly
+   * - R5-4
+     - The shape study would run on a circuit that the next step replaces.
+     - serious
+     - The gate level, switch size and tail level are settled and the core drawn again in this stage.
+     - ``make core`` (SIGNOFF PASS on the redrawn core); the shape study is the next stage's
+     - partly
+   * - R5-5
+     - An NMOS follower cannot reach the level, a loop runs in dropout at slow_cold, and AC-coupled
+       gates keep their mean.
+     - serious
+     - The finals pull up to a rail fed by a PMOS above the finals' draw and held by a PMOS clamp that
+       copies a replica diode an offset below VDD. It has no loop, and the gates stay DC-coupled. The
+       offset is an IR drop of res_high_po fed from IREF, so it tracks the load's drop, but it does not
+       add the switch threshold: a level that copies the IF and adds a threshold sits about 0.45 V below
+       VDD at ff, res high, 85 C and 1.62 V, where M1 has the least headroom, and lo_startup asks every
+       gate to swing 90% of VDD.
+     - conv prints the gate high levels and the switch margin (row switch_margin); lowave prints each
+       gate's levels and both crossing levels at codes -4, 0 and +3 and the rail; lo_startup
+     - yes
+   * - R5-6
+     - A trim law slowing a fall fourfold is not linear in the code.
+     - minor
+     - The next stage's trim bench captures the codes it needs.
+     - next stage
+     - no
+   * - R5-7
+     - At -30 dBm per tone the IF swing exceeds the switch margin.
+     - minor
+     - The transistor runs at the chosen codes repeat at -40 dBm.
+     - next stage (runs/trim_transistor.txt); runs/gate_level.txt prints the margin under both drives
+     - partly
+   * - R5-8
+     - The 0.75 mW power aim needs 59 uA saved.
+     - minor
+     - The squarers and pre-drivers idle at 50 uA in place of 60 and 80 uA, which pays for the
+       rail's feed. The wider quad costs about 14 uW more, so power_lo is 0.861 mW at tt, over the
+       0.856 mW it had and short of the aim (signoff/pending, power_lo_aim).
+     - power_lo
+     - yes, aim unmet

@@ -588,12 +588,14 @@ def read_untrimmed(place):
 
 
 def choose_untrimmed(folder, expected, count, out):
-    """The samples of one search=0 trim folder with the largest untrimmed IM2 on the model."""
+    """The samples of one search=0 trim folder with the largest untrimmed IM2 on the model, and the rms of
+    the untrimmed IM2 over all its samples (volts)."""
     places = sample_folders(folder, expected)
     found = {sample: read_untrimmed(place) for sample, place in places.items()}
     picked = largest({sample: values[0] for sample, values in found.items()}, count)
+    rms = math.sqrt(sum(abs(values[0]) ** 2 for values in found.values()) / len(found))
     return [Untrimmed(sample, places[sample], *found[sample], Path(out) / Path(folder).name / places[sample].name)
-            for sample in picked]
+            for sample in picked], rms
 
 
 def untrimmed_jobs(folder, chosen):
@@ -641,7 +643,8 @@ def run_jobs(jobs, count):
 
 def main_untrimmed(args):
     try:
-        chosen = {folder: choose_untrimmed(folder, args.samples, args.choose, args.out) for folder in args.folders}
+        picked = {folder: choose_untrimmed(folder, args.samples, args.choose, args.out) for folder in args.folders}
+        chosen = {folder: found for folder, (found, _) in picked.items()}
         jobs = [job for folder in args.folders for job in untrimmed_jobs(folder, chosen[folder])]
     except (CheckError, OSError) as error:
         return bench.fail("model_im2", error)
@@ -654,7 +657,7 @@ def main_untrimmed(args):
         match = SAMPLE_FOLDER.match(first.place.name)
         print(f"\n== {folder} ({match['corner']}, range {float(match['range']):g}): samples "
               f"{', '.join(str(one.sample) for one in chosen[folder])} of {args.samples}, the largest untrimmed |IM2| "
-              f"on the model first")
+              f"on the model first; the model's untrimmed IM2 over all {args.samples} samples is {picked[folder][1] * 1e6:.1f} uV rms")
         print(UNTRIMMED_HEADER)
         for one in chosen[folder]:
             try:

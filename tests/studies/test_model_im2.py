@@ -252,7 +252,8 @@ def untrimmed_folder(root, samples, base=at(80e-6, 175), figures=None):
 
 def test_untrimmed_check_on_finished_runs(tmp_path, capsys):
     trim = untrimmed_folder(tmp_path / "trim", 4)
-    chosen = model_im2.choose_untrimmed(trim, 4, 3, tmp_path / "runs")
+    chosen, rms = model_im2.choose_untrimmed(trim, 4, 3, tmp_path / "runs")
+    assert rms == pytest.approx(80e-6 * math.sqrt((1 + 4 + 9 + 16) / 4))
     assert [one.sample for one in chosen] == [4, 3, 2]
     jobs = model_im2.untrimmed_jobs(trim, chosen)
     assert [job.folder.name for job in jobs] == ["code_0_0"] * 3
@@ -266,6 +267,7 @@ def test_untrimmed_check_on_finished_runs(tmp_path, capsys):
     assert text.count("reused, its inputs unchanged") == 3
     assert "within 1.2 dB and 8 deg of the transistors' in 1 of 3 samples" in text
     assert text.count("outside") == 2
+    assert "over all 4 samples is 219.1 uV rms" in text
 
 
 def test_untrimmed_needs_the_model_phasor(tmp_path, capsys):

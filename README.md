@@ -194,16 +194,16 @@ the estimated wire loads of the nets outside the core (LO gate lines, IF nets, I
 | Tail and bias | tansy_tail.spice | 10 uA units of W 8 um (two fingers of 4 um), L 1 um, 6 always on and 14 switched by RANGE, replica of one half (five bars of twice Rs) for VB on 15 kohm that sets TAIL near 0.16 V, IBLO sink |
 | Core | tansy_core.spice | gm, quad and tail, the two 24 kohm RF bias resistors to VB |
 | Load | tansy_load.spice | res_high_po of 6.8 kohm at hi and 22 kohm at lo per side, PMOS bypass of the lo segment, 1.7 pF MIM per side switched in at hi |
-| LO driver | tansy_lodrv.spice | per side a 2 pF MIM, a push-pull squarer and pre-driver, and two starved finals with the trim legs, all biased from IBLO |
+| LO driver | tansy_lodrv.spice | per side a 2 pF MIM, a push-pull squarer and pre-driver (50 uA each), and two starved finals with the trim legs that pull up to the rail VGH; the rail's feed, replica clamp and 7.2 pF of MIM; all biased from IBLO |
 
 ### LO driver
 
 Each side has a 2 pF coupling MIM and a push-pull squarer whose NMOS gate takes the LO through a MIM
-of its own and rests on a bias line through 20 kohm, so the stage idles near 60 uA and slews hard both
+of its own and rests on a bias line through 20 kohm, so the stage idles near 50 uA and slews hard both
 ways. A 50 kohm feedback resistor self-biases it at its trip point, because at slow_cold Vtn + |Vtp|
 exceeds the 1.62 V supply and a plain inverter would barely conduct. The pre-driver is push-pull in the
-same way, with its PMOS two thirds of the squarer's against an 80 uA sink, so with no LO it rests low
-and the four gates rest at VDD. Each final has a large short-channel pull-up starve device, a pull-up
+same way, with its PMOS half the squarer's against a 50 uA sink, so with no LO it rests low
+and the four gates rest high, at the finals' rail VGH (Gate level and headroom). Each final has a large short-channel pull-up starve device, a pull-up
 switch of W 6 um and a pull-down starved from NB through a main device at L 0.5 um and legs at L 0.5 um
 (pair A) or 0.75 um (pair B), and its trim legs have their enable switches between the rail and the leg.
 
@@ -246,59 +246,63 @@ period, which left M1 at 15 mV at slow_cold hi. The attempts in between are in d
 
 ### Gate level and headroom
 
-The high level of the four switch gates (VGH) is to be set below VDD by a replica-referenced rail for
-the LO finals, so that the on switches leave triode. A lower gate level lowers D1 and D2 and with them
-the least Vds of M1 and M2, which is least at the LO crossings, where D1 dips. The quad and the tail are
-sized for that level: the switches are W 8 um instead of 4 um, and TAIL sits near 0.16 V instead of
-0.21 V.
+The four finals pull up to a rail VGH below VDD instead of to VDD, so the switch gates' high level sits
+an offset below the supply (tansy_lodrv_level in circuits/tansy_lodrv.spice). A PMOS feed of W 240 um
+gives the rail more than the finals draw (about 110 uA at tt and 80 uA at slow_cold), and a PMOS clamp
+that copies a replica diode takes the rest. The replica diode stands an offset below VDD, set by one
+res_high_po resistor (XROFF) carrying a current mirrored from IREF, so the offset tracks the IR drop of
+the load over process and temperature. An NMOS diode in the replica branch starves it when the supply is
+low, so at 1.62 V the offset collapses and VGH stays within a few tens of mV of VDD, where M1 and M2
+have the least headroom. The circuit has no loop, the gates stay DC-coupled, and 7.2 pF of MIM on VGH
+carries the finals' edge charge. The finals' starve reference (PBH) is a diode on VGH, as XMREF was on
+VDD. The squarers and pre-drivers idle at 50 uA each (60 and 80 uA before), which pays for the feed.
 
-We measured this with a study, not a bench (`make headroom`, studies/headroom.py, runs/headroom.txt).
-A copy of the top level runs the four finals' pull-up stacks from an ideal rail VGH, with their starve
-bias shifted along, so the gates swing to VGH with the driver's own edges. One transient of the whole IP
-on the extracted core steps VGH from VDD down to 300 mV below it in 50 mV steps, and each step gives the
-gain, the least Vds of M1 and M2 and the flat and dip levels of D1 and D2. The table gives, in hi at code
-0, the largest drop below VDD at which M1 and M2 keep 0.1 V (the floor of the gate level), and the figures
-at 150 mV below VDD (100 mV at slow_cold, the top of that corner's window). Both pairs at -4 and at +3
-move the least Vds by under 1 mV at slow_cold and both hot res-high crossings.
+The level does not add the switch threshold to a copy of the IF level, which the plan asked for. Such a
+level sits about 0.45 V below VDD at ff, res high, 85 C and 1.62 V, the crossing where M1 has the least
+headroom, and lo_startup asks every gate to swing at least 90% of VDD. The headroom wins there, as the
+plan allows (doc/design_notes.rst, Gate level).
 
-| Corner | Floor, drop below VDD | Least Vds at the drop shown | D1 flat, dip | Gain at the drop shown | Gain, gates at VDD |
+With the rail, the quad's switches are W 8 um instead of 4 um, which holds D1 and D2 higher for the same
+gate level, and TAIL sits near 0.16 V instead of 0.21 V. The conv runs at code 0 on the extracted core
+(`signoff sim signoff/tansy_mixer.toml conv --corner tt,slow_cold,fast_hot`, and the crossings with
+benches/crossings.toml, on this commit's circuits) give:
+
+| Corner | VGH hi, lo | Switch margin hi, lo | Least Vds of M1, M2 hi, lo | D1 flat, dip hi | Gain hi, lo |
 |---|---|---|---|---|---|
-| tt | over 300 mV | 0.339 V (150 mV) | 0.703, 0.540 V | 12.78 dB | 12.68 dB |
-| slow_cold | 170 mV | 0.164 V (100 mV) | 0.552, 0.368 V | 13.66 dB | 13.51 dB |
-| fast_hot | over 300 mV | 0.590 V (150 mV) | 0.895, 0.776 V | 11.65 dB | 11.59 dB |
-| ss, res low, 85 C, 1.62 V | over 300 mV | 0.261 V (150 mV) | 0.553, 0.430 V | 11.32 dB | 11.29 dB |
-| ff, res high, 85 C, 1.62 V | 232 mV | 0.157 V (150 mV) | 0.561, 0.405 V | 12.06 dB | 9.78 dB |
-| ss, res high, 85 C, 1.62 V | 251 mV | 0.182 V (150 mV) | 0.539, 0.411 V | 12.41 dB | 10.89 dB |
-| ff, res low, 85 C, 1.62 V | over 300 mV | 0.262 V (150 mV) | 0.583, 0.436 V | 11.54 dB | 11.49 dB |
+| tt | 1.708, 1.709 V | 0.178, 0.166 V | 0.402, 0.595 V | 0.743, 0.598 V | 12.76, 16.02 dB |
+| slow_cold | 1.578, 1.579 V | 0.099, 0.087 V | 0.241, 0.434 V | 0.594, 0.441 V | 13.62, 17.51 dB |
+| fast_hot | 1.796, 1.797 V | 0.310, 0.300 V | 0.578, 0.738 V | 0.857, 0.765 V | 11.66, 14.33 dB |
+| ss, res low, 85 C, 1.62 V | 1.549, 1.550 V | 0.217, 0.211 V | 0.349, 0.510 V | | 11.32, 13.79 dB |
+| ff, res high, 85 C, 1.62 V | 1.530, 1.531 V | -0.078, -0.075 V | 0.215, 0.409 V | | 11.17, 10.80 dB |
+| ss, res high, 85 C, 1.62 V | 1.548, 1.549 V | -0.019, -0.021 V | 0.261, 0.439 V | | 11.90, 13.82 dB |
+| ff, res low, 85 C, 1.62 V | 1.533, 1.534 V | 0.190, 0.181 V | 0.336, 0.509 V | | 11.54, 14.16 dB |
 
-Over the 20 mismatch samples at slow_cold hi with VGH 100 mV below VDD, M1 and M2 keep 0.131 to
-0.205 V (sigma 20 mV, worst sample 11), so mismatch takes 34 mV from the nominal 0.164 V. The
-recommended floor is therefore 130 mV below VDD at slow_cold (VGH at least 1.49 V), where the nominal
-least Vds of 0.134 V leaves the worst sample at 0.1 V if mismatch takes the same 34 mV there, 230 mV below VDD at the ff res-high crossing
-and 250 mV at the ss res-high crossing (nominal figures), and 300 mV or more elsewhere.
+The switch margin is the least Vds less the transistor's own (BSIM4) Vdsat over the flat part of each
+on switch's on half, the gate within 5% of its swing from its high level (measure/switch_margin.py). It
+is gated at 0.05 V at the three corners of the lock (row switch_margin) and printed at the crossings,
+where the headroom wins. By this measure the switches were already 67 mV or more out of triode with
+their gates at VDD (the hand estimate of a triode switch took a threshold near 0.6 V, where the model
+gives 0.84 V at D1's body bias), so the lower level serves the IM2 lever measured by `make gate-level`
+rather than the margin itself.
 
-In lo M1 and M2 keep 0.184 V or more at 300 mV below VDD at every corner and crossing run (fast_hot lo
-is left out, with 0.8 V at VDD), and the lo gain rises as the level falls.
+Two studies set the level and the sizes. Both drive the circuit through ideal sources and are not
+benches of the IP.
 
-With the gates at VDD the W 8 um switches sit in triode at the hot res-high crossings. At ff, res high,
-85 C, 1.62 V the gain falls to 9.78 dB in hi and 7.37 dB in lo (10.88 and 10.45 dB with W 4 um), and it
-reaches 10.4 dB only about 45 mV (hi) and 76 mV (lo) below VDD, by interpolation between the 50 mV
-steps (13.94 dB in lo at 150 mV). At ss, res high, 85 C, 1.62 V the lo gain is 10.70 dB at VDD and
-13.17 dB at 50 mV below. The wider quad therefore needs the lower gate level, and the level at that
-crossing has a ceiling of about 80 mV below VDD as well as its floor of 230 mV.
-
-A two-tone at -30 dBm per tone in hi, with the same ideal rail, gives IIP3 of -3.35 dBm at slow_cold
-(100 mV below VDD) and -5.25 dBm at ss, res high, 85 C, 1.62 V (150 mV below), against -8 dBm, and with
-no mismatch IIP2 of 76.3 and 72.9 dBm.
-
-A wider pull-up switch in the finals (XMPW W 8 um in place of 6 um, which raises the crossing level)
-adds 33 mV to M1 at slow_cold hi 100 mV below VDD (0.197 V) and moves the floor there from 170 to
-202 mV, for 0.15 to 0.18 dB of lo gain at ff, res high, 85 C, 1.62 V at 50 to 150 mV below VDD. With the
-gate level below VDD it is worth taking, because the lo gain there then sits well above 10.4 dB.
-
-The supply power at tt, counting the rail's current at VGH, is 0.880 mW (lo) and 1.126 mW (hi) with
-the gates at VDD, because the wider gates take about 25 uW more from the LO chain, and 0.856 and
-1.101 mW with VGH 150 mV below VDD.
+- `make gate-level` (studies/gate_level.py, runs/gate_level.txt) moves the driver's own gates at code 0
+  to lower high levels through controlled sources at the quad's gates, on the nominal extracted core
+  of commit dc4cab2, and runs each level with and without a fourfold slowed LOAP fall on transistors and
+  on the model. The slowed fall moves the IM2 by 350 to 480 uV at tt hi, 90 to 294 uV at tt lo and 94 to
+  341 uV at slow_cold lo from VDD to 300 mV below, always near 177 deg. At slow_cold hi it falls from
+  623 uV at VDD and changes sign between 150 and 200 mV below VDD, past the 77 mV at which M1 reaches
+  0.1 V there on that quad. The authority does not pass through zero inside the window that the
+  headroom leaves.
+- `make headroom` (studies/headroom.py, runs/headroom.txt, made on the driver of commit 23c13f9 before
+  the rail, whose finals it put on an ideal rail; the study now takes today's level block out instead)
+  steps an ideal VGH from VDD down to 300 mV below at every corner and crossing. With the W 8 um quad and
+  TAIL near 0.16 V, M1 and M2 keep 0.1 V down to 170 mV below VDD at slow_cold hi, 232 and 251 mV at the
+  two hot res-high crossings and 300 mV or more elsewhere. With the gates at VDD the W 8 um switches
+  leave the ff, res high, 85 C, 1.62 V crossing at 9.78 dB (hi) and 7.37 dB (lo), so the wider quad
+  needs the lower level.
 
 ### Noise estimate
 
