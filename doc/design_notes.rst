@@ -459,3 +459,13 @@ finals' pull-up stacks run from an ideal rail below VDD.
   metal 3. One tap row across both pairs ran further past the inner tracks than past the outer ones, and
   the P and N lines of a pair differed by 10.8 aF (pair A) and 15.4 aF (pair B) to VSS. Each pair now has
   tap rows of its own, symmetric about its axis, and the worst mirrored difference is 5.5 aF again.
+- **Untrimmed IM2 at tt lo off the transistors by 2 to 4.7 dB.** On the circuit with the gate-level rail
+  ``make model-im2`` puts 10 of the 12 largest samples within 1.2 dB and 8 deg, but tt lo samples 11
+  and 8 read 2.05 and 4.73 dB low on the model (1158 against 1466 uV and 549 against 946 uV), with the
+  IF offsets within 0.4 mV and the phases within 1.5 deg. Sample 8 rerun by hand with finer switch
+  tables gave 457 uV with the gate grid at 0.05 V in place of 0.1 V, and 690 uV with the source grid
+  at 0.047 V in place of 0.094 V as well. In lo the IM2 is about 40 to 100 uV per mV of equivalent
+  offset, so the cubic read of a current that depends on the difference of gate and source, on a grid
+  of gate and source, does not resolve a sample's switch offsets. Not fixed yet: the next step is
+  switch tables on a gate-source axis, which turns the steep diagonal into one axis, before the grids
+  are refined further, because finer grids alone multiply the 120 trim runs of CI.
