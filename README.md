@@ -97,25 +97,29 @@ within 2.99% to 3.98%.
 
 ### Recorded runs
 
-The transistor records were rewritten on the circuits of commit 5e043f3, which differ from today's only
-in one device comment, by the make targets named, with tansy_core extracted unless a row says otherwise. The model
-records (make model, iip2-trim, model-im2 and im2-groups) were made with the model and extraction of
-commit a9cbc6c.
+`make twotone`, `make crossings`, `make corners RANGE=hi`, `make lowave` and `make model-im2` were run
+again on the circuits of commit f374820, with the gate-level rail, the W 8 um quad and TAIL near 0.16 V.
+The other transistor records were made on the circuits of commit 5e043f3, before those changes, and
+the other model records (make model, iip2-trim, model-im2-codes and im2-groups) with the model and
+extraction of commit a9cbc6c. `make gate-level` ran on the nominal circuit of commit dc4cab2, before
+the rail, and `make headroom` on the driver of commit 23c13f9. tansy_core is extracted unless a row
+says otherwise.
 
 | Run | Result |
 |---|---|
-| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -3.06 dBm at tt, -4.74 dBm at slow_cold, -2.32 dBm at fast_hot and -4.77 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 81.9, 75.7, 91.9 and 80.8 dBm there |
+| `make twotone` (runs/twotone.txt) | hi, -30 dBm available per tone: IIP3 -2.26 dBm at tt, -5.00 dBm at slow_cold, -1.82 dBm at fast_hot and -6.05 dBm at ss with res high, 85 C and 1.62 V, against -8 dBm. With no mismatch the IM2 gives IIP2 of 89.2, 80.1, 85.7 and 70.8 dBm there |
 | `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 42.9, 41.0 and 57.8 dBm. The two pairs' steps lie within 30 deg of each other in samples 1 and 3 and 132 deg apart in sample 2, where pair A's step is only 0.18 uV. Pair B's step is 0.45 to 3.5 times pair A's, not the intended eighth. The best code pairs are (-4, -4), (-4, +3) and (-4, -4), all at the edge of the code range, with a linear prediction of 43.4, 41.2 and 67.9 dBm |
-| `make crossings` (runs/crossings.txt) | at the four crossings, both ranges, codes 0, -4 and +3: gain 10.45 dB at worst (lo, ff with res high, 85 C, 1.62 V) against 10.4 dB, least Vds 0.181 V, start-up 280 to 404 ns, phase margin 66.3 to 68.2 deg. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain 11.57 dB at worst, least Vds 0.147 V |
+| `make crossings` (runs/crossings.txt) | at the four crossings, both ranges, codes 0, -4 and +3: gain 10.79 dB at worst (lo, ff with res high, 85 C, 1.62 V) against 10.4 dB, least Vds of M1 and M2 0.215 V, switch margin -0.079 V (ff, res high) to 0.217 V, printed and not gated there; start-up 327 to 474 ns, phase margin 70.5 to 71.8 deg. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain 11.66 dB at worst, least Vds 0.248 V, switch margin 0.084 V |
 | `make noise` (runs/noise.txt) | nf_1m 12.07 to 14.25 dB, nf_10k 20.58 to 21.46 dB, full edges 4.5 to 5.0% (rise) and 5.0 to 6.8% (fall) of the period, T/2 frozen with the quad carrying over 99.9% of the tail and M1 at 0.228 V or more |
 | `make corners` (runs/corners_*, runs/mismatch_*) | every corner: least Vds 0.154 V (hi, slow_cold) and 0.368 V (lo). 20 samples at tt: 0.320 to 0.391 V (hi) and 0.532 to 0.594 V (lo); 20 samples at slow_cold hi: 0.113 to 0.189 V. The power_lo lines printed in the hi files judge the hi run, because `--at range=1` overrides the row's own range |
-| `make lowave` (runs/lowave*, doc/lowave_tt.png) | edges of 3.6 to 4.0% (rise) and 4.0 to 5.4% (fall) of the period (10-90%), pairs crossing at 0.36 and 0.38 of VDD at tt, 0.29 to 0.30 at slow_cold and 0.69 at fast_hot; pair A spans -0.55 to +0.32 ps at tt, -1.00 to +0.70 ps at slow_cold and -0.41 to +0.12 ps at fast_hot, pair B under 0.07 ps over its whole range and not monotonic at fast_hot |
+| `make lowave` (runs/lowave*, doc/lowave_tt.png) | edges of 5.5% (rise) and 5.3% (fall) of the period (10-90%) at tt, 5.8 and 4.9% at slow_cold, 8.7 and 6.7% at fast_hot; pairs crossing at 0.39 and 0.40 of VDD at tt, 0.43 and 0.42 at slow_cold and 0.61 at fast_hot. The gates' high level follows the rail (1.708 V at tt, 1.578 V at slow_cold, 1.796 V at fast_hot) and moves by 1.6 mV at most between codes -4, 0 and +3; the rail holds 1.706 V at least and 1.710 V on average over a period at tt. Pair A spans -0.80 to +0.48 ps at tt, -1.17 to +0.80 ps at slow_cold and -0.52 to +0.18 ps at fast_hot, pair B under 0.13 ps over its whole range and not monotonic at fast_hot |
 | `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.48 ps (A) and 1.62 ps (B) over 40 samples at tt, crossing level 0.26 to 0.57 (A) and 0.27 to 0.60 (B) of VDD over the samples |
 | `make variants` (runs/variants.txt) | IREF 500 ns late: settled 225 to 472 ns after it; LO 500 ns late: 17 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
 | `make trim-reach` (runs/trim_reach.txt) | 40 samples at tt, codes -4, 0 and +3 of pair A. Extracted core: duty-error sigma 1.48 ps (A) and 1.62 ps (B), switch threshold 0.29 ps, total 1.51 ps; median reach -1.22 ps and +0.72 ps (least 0.67 and 0.40 ps), 0.14 of the 3.5 sigma asked, worst offset-to-range ratio 6.1. Schematic core: sigma 1.60 ps (A) and 1.49 ps (B), reach -0.89 and +0.55 ps, 0.10 of 3.5 sigma, worst ratio 12.7. Not met (trim_weights in signoff/pending) |
 | `make model CORNER=ss RANGE=hi` (runs/model_ss_hi.txt) | model, 20 samples at slow_cold hi: gain 13.28 to 13.43 dB, IIP3 -5.34 to -3.51 dBm, untrimmed IIP2 24.2 to 73.7 dBm. The quasi-static reading of the same tables gives 13.68 to 13.89 dB, -1.31 to +0.13 dBm and 43.2 to 65.5 dBm, with no DC state inside the tables in 5 to 16 of the 256 LO states. Extraction took 124 to 201 s and a model two-tone 4.3 to 8.9 s a sample, against 692 s for one transistor two-tone on one core in the same run, all with eight samples and other runs sharing the 8 cores |
 | `make iip2-trim` (runs/iip2_trim.txt) | model, all 64 code pairs of 20 samples. Worst IIP2 before and after the best code pair: 34.92 and 35.13 dBm (tt hi), 20.89 and 21.05 dBm (tt lo), 24.21 and 24.44 dBm (slow_cold hi), 15.92 and 16.10 dBm (slow_cold lo). Pair A's IM2 per code is a median 0.90, 3.52, 2.74 and 11.2 uV, and the code furthest from the pair's straight line lies 0.17 to 12.4 steps off it, depending on the sample; pair B's step is a median 0.22 to 2.0 uV and lies within the scatter of the codes. So the IM2 per code is not linear within half a step, and the trim bench's chord from -4 to +3 is a coarse guide that its joint-code confirmation checks |
-| `make model-im2` (runs/model_im2.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
+| `make model-im2-codes` (runs/model_im2_codes.txt) | transistor two-tones (extracted core) at codes (0, 0), (1, 0) and (0, 1) on the three samples of largest untrimmed model IM2 in each range at tt and slow_cold, against the model. The untrimmed IM2 agrees within 0.02 to 3.1 dB and 2 deg (for example 187.1 uV on transistors against 187.5 uV on the model at tt hi, 1360 against 1242 uV at tt lo). The ratio of the untrimmed IM2 to the IM2 per code agrees within 1.2 dB and 8 deg in 0 of 24 cases, because one code step (about 1 uV at hi) is resolved neither by the transistor runs nor by the model's capture (signoff/pending, model_im2_ratio) |
+| `make model-im2` (runs/model_im2.txt) | the model's untrimmed IM2 over 20 samples: 52.9 uV rms at tt hi, 399.6 uV at tt lo, 308.5 uV at slow_cold hi and 2146.3 uV at slow_cold lo. On the three largest samples of each, transistor two-tones at code 0 agree with the model within 1.2 dB and 8 deg in 10 of 12 (for example 141.1 against 147.8 uV at tt hi and 699.1 against 734.4 uV at slow_cold hi). tt lo samples 11 and 8 read 2.05 and 4.73 dB low on the model (signoff/pending, model_im2_untrimmed). 80 model runs and 12 transistor runs took 32 minutes on 8 cores |
 | `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
 | `make gate-level` (runs/gate_level.txt) | a study with controlled sources at the quad's gates, nominal extracted core. A fourfold slowed LOAP fall moves the IM2 by 457 to 478 uV at tt hi from VDD to 200 mV below it (347 uV at 300 mV), by 90 uV at VDD rising to 294 uV at tt lo, and by 94 to 341 uV at slow_cold lo, always near 177 deg. At slow_cold hi it falls from 623 uV at VDD to 135 uV at 150 mV below and changes sign between 150 and 200 mV, below the 77 mV at which M1 and M2 reach 0.1 V under conv's drive. By BSIM4 Vdsat under conv's drive the on switches are already 71 to 128 mV out of triode at VDD in all four cases, and under the -30 dBm two-tone swing they reach 50 mV at 61 (tt hi), 149 (tt lo), 112 (slow_cold hi) and 226 mV (slow_cold lo) below VDD. Levels chosen for the largest authority over +-30 mV within the headroom: 120 mV (tt hi), 270 mV (tt lo, the lowest level run), 30 mV (slow_cold hi, set by M1) and 255 mV (slow_cold lo) below VDD. The model leaves its switch tables' IF grid at slow_cold lo from 50 mV below VDD. 10251 s of transistor runs, about 64 min of wall time over two commands on 3 cores with other work on the machine, about 22 min on 8 |
 | `make headroom` (runs/headroom.txt) | study, finals on an ideal rail, extracted core of this circuit (W 8 um switches, TAIL near 0.16 V). M1 and M2 keep 0.1 V in hi down to 170 mV below VDD at slow_cold, 232 mV at ff with res high, 85 C, 1.62 V and 251 mV at ss with res high, and 300 mV or more at the other corners and in lo; the codes -4 and +3 move this by under 1 mV. 20 samples at slow_cold hi, 100 mV below VDD: 0.131 to 0.205 V. IIP3 -3.35 dBm (slow_cold) and -5.25 dBm (ss res high hot). Gain at ff res high hot with the gates at VDD 9.78 dB (hi) and 7.37 dB (lo) |
@@ -161,7 +165,8 @@ Other targets, each of which writes its record into runs/:
 | `make layout-picture` | doc/tansy_core_layout.png from the built GDS |
 | `make model CORNER=ss RANGE=hi` | the model's gain, IIP3 and untrimmed IIP2 with their quasi-static reading for 20 samples (tt, ss for slow_cold or ff for fast_hot), and the time of extraction, of one model two-tone and of one transistor two-tone |
 | `make iip2-trim` | all 64 code pairs of 20 samples on the model at tt and slow_cold in both ranges, IIP2 before and after, and how linear each pair's IM2 is over its codes |
-| `make model-im2` | transistor two-tones on the three samples of largest untrimmed IM2 in each range at tt and slow_cold, against the model |
+| `make model-im2` | the model's untrimmed IM2 over 20 samples at tt and slow_cold in both ranges, and transistor two-tones at code 0 on the three samples of largest untrimmed IM2 of each, against the model |
+| `make model-im2-codes` | the same three samples of each make iip2-trim record on transistors at codes (0, 0), (1, 0) and (0, 1), the IM2 per code against the model |
 | `make im2-groups` | each sample's untrimmed IM2 split by offset group on the model, each group's sensitivity and sigma, and three levers weighed |
 | `make gate-level` | controlled sources at the quad's gates (a study, not a circuit of the IP): the driver's gates at code 0 moved to lower high levels, with and without a slowed LOAP fall, on transistors and on the model at tt and slow_cold in both ranges; the untrimmed IM2, the trim's authority, the switch margins and the chosen level |
 | `make headroom` | the study of the gate level: the finals on an ideal rail stepped from VDD down to 300 mV below it at every corner and crossing, 20 samples at slow_cold hi, two-tones, and a wider pull-up switch in the finals |
@@ -440,12 +445,14 @@ riser on the Rs strap, so LVS of the drawn core must fail.
 
 Everything that is not met or not built yet stands in signoff/pending with its reason. In short:
 
-- IIP2 after trim. The trim moves the IM2 by about 1 uV a code step at tt hi against an untrimmed IM2
-  sigma of 83.5 uV, so the best of all 64 code pairs on the model leaves the worst of 20 samples at
-  35.13 dBm at tt hi and 16.10 dBm at slow_cold lo (`make iip2-trim`). Sizing the trim on the model,
-  after the untrimmed IM2 is reduced, is the next design step (trim_weights, lo_edge_shape).
-- The model's IM2 per code against the transistors (model_im2_ratio). The untrimmed IM2 agrees, but one
-  code step is below what either side resolves today.
+- IIP2 after trim. The slope trim is not sized yet (trim_weights, lo_edge_shape). The gate-level rail
+  cut the model's untrimmed IM2 over 20 samples to 52.9 uV rms at tt hi and 399.6 uV at tt lo, 1.6 and
+  1.9 times less than before rather than the fourfold aim, because the rail sits only 92 mV below VDD at
+  tt and 42 mV below at slow_cold (im2_groups_rail). A fourfold slowed fall moves the IM2 by 350 to
+  620 uV (`make gate-level`), several times the largest samples at hi, which the trim of the next stage
+  is to be built on.
+- The model's untrimmed IM2 at tt lo (model_im2_untrimmed) and its IM2 per code (model_im2_ratio).
+- power_lo at 0.861 mW, over the 0.856 mW it had and short of the 0.75 mW aim (power_lo_aim).
 - The datasheet.
 
 Design failures met on the way are kept in doc/design_notes.rst, and the review of the plan in
