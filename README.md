@@ -111,7 +111,7 @@ says otherwise.
 | `make im2` (runs/im2_trim.txt) | three samples at tt hi, each at code 0 and one step of each pair: untrimmed IIP2 of 42.9, 41.0 and 57.8 dBm. The two pairs' steps lie within 30 deg of each other in samples 1 and 3 and 132 deg apart in sample 2, where pair A's step is only 0.18 uV. Pair B's step is 0.45 to 3.5 times pair A's, not the intended eighth. The best code pairs are (-4, -4), (-4, +3) and (-4, -4), all at the edge of the code range, with a linear prediction of 43.4, 41.2 and 67.9 dBm |
 | `make crossings` (runs/crossings.txt) | at the four crossings, both ranges, codes 0, -4 and +3: gain 10.79 dB at worst (lo, ff with res high, 85 C, 1.62 V) against 10.4 dB, least Vds of M1 and M2 0.215 V, switch margin -0.079 V (ff, res high) to 0.217 V, printed and not gated there; start-up 327 to 474 ns, phase margin 70.5 to 71.8 deg. LO at 0.2 and 0.5 V peak at slow_cold and fast_hot: gain 11.66 dB at worst, least Vds 0.248 V, switch margin 0.084 V |
 | `make noise` (runs/noise.txt) | nf_1m 12.07 to 14.25 dB, nf_10k 20.58 to 21.46 dB, full edges 4.5 to 5.0% (rise) and 5.0 to 6.8% (fall) of the period, T/2 frozen with the quad carrying over 99.9% of the tail and M1 at 0.228 V or more |
-| `make corners` (runs/corners_*, runs/mismatch_*) | every corner: least Vds 0.154 V (hi, slow_cold) and 0.368 V (lo). 20 samples at tt: 0.320 to 0.391 V (hi) and 0.532 to 0.594 V (lo); 20 samples at slow_cold hi: 0.113 to 0.189 V. The power_lo lines printed in the hi files judge the hi run, because `--at range=1` overrides the row's own range |
+| `make corners RANGE=hi` (runs/corners_hi.txt, runs/mismatch_hi.txt, runs/mismatch_cold_hi.txt) | hi, every corner: least Vds of M1 and M2 0.241 V (slow_cold), switch margin 0.099 V (slow_cold). 20 samples at tt: least Vds 0.375 to 0.422 V, switch margin 0.123 to 0.212 V, gate high level 1.685 to 1.724 V (sigma 8.8 mV). 20 samples at slow_cold hi: least Vds 0.203 to 0.261 V (0.113 to 0.189 V before the rail), switch margin 0.041 to 0.132 V, so one sample falls under the 0.05 V that the row holds at the nominal sample. runs/corners_lo.txt and runs/mismatch_lo.txt are from commit 5e043f3. The power_lo lines printed in the hi files judge the hi run, because `--at range=1` overrides the row's own range |
 | `make lowave` (runs/lowave*, doc/lowave_tt.png) | edges of 5.5% (rise) and 5.3% (fall) of the period (10-90%) at tt, 5.8 and 4.9% at slow_cold, 8.7 and 6.7% at fast_hot; pairs crossing at 0.39 and 0.40 of VDD at tt, 0.43 and 0.42 at slow_cold and 0.61 at fast_hot. The gates' high level follows the rail (1.708 V at tt, 1.578 V at slow_cold, 1.796 V at fast_hot) and moves by 1.6 mV at most between codes -4, 0 and +3; the rail holds 1.706 V at least and 1.710 V on average over a period at tt. Pair A spans -0.80 to +0.48 ps at tt, -1.17 to +0.80 ps at slow_cold and -0.52 to +0.18 ps at fast_hot, pair B under 0.13 ps over its whole range and not monotonic at fast_hot |
 | `make lodrv-duty` (runs/lodrv_duty.txt) | duty-error sigma 1.48 ps (A) and 1.62 ps (B) over 40 samples at tt, crossing level 0.26 to 0.57 (A) and 0.27 to 0.60 (B) of VDD over the samples |
 | `make variants` (runs/variants.txt) | IREF 500 ns late: settled 225 to 472 ns after it; LO 500 ns late: 17 to 49 ns; LO absent: the four gates rest at VDD, idle power 0.65 mW (lo) and 0.90 mW (hi) at tt |
@@ -350,9 +350,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   and the IF nodes are held by sources and the tail's pass-gate node by its operating point.
 - DC sweeps give the transconductor's drain currents against the RF voltage and both drain levels (all
   switches off), each switch's current against its gate, its drain node and its IF node, and each
-  load's current. The IF dimension of a switch table is fitted with a fifth-order polynomial and
-  resampled, because the IF swing crosses its grid lines and a cubic through the raw points made
-  intermodulation of its own (doc/design_notes.rst).
+  load's current. The IF dimension of a switch table spans +-0.32 V about the IF level in 11 points and
+  is fitted with a seventh-order polynomial and resampled on 16, because the IF swing crosses its grid
+  lines and a cubic through the raw points made intermodulation of its own (doc/design_notes.rst).
 - AC solves give the capacitance of D1 and D2 at 433.92 MHz and of IFP and IFN at 2 MHz, with the
   bench's 1 pF and tansy_mixer's own IF wire estimates.
 - A transient of the whole IP, with the trim pins stepped through the codes asked for, gives one LO
@@ -409,7 +409,7 @@ fast_hot (ff, 1.98 V, 85 C, res and cap low). benches/crossings.toml holds four 
 
 | Bench | What it does | Figures |
 |---|---|---|
-| conv | whole IP with its real LO driver, RF at LO + 2 MHz and -40 dBm from 200 ohm, 1 pF per IF pin, 1.3 us | gain_db, power_mw, min_vds_gm_v |
+| conv | whole IP with its real LO driver, RF at LO + 2 MHz and -40 dBm from 200 ohm, 1 pF per IF pin, 1.3 us; the switches' Vds and BSIM4 Vdsat and Vth saved from the devices that measure/switch_margin.py finds in the run's netlist | gain_db, power_mw, min_vds_gm_v, switch_margin_v, switch_overdrive_margin_v, gate and drain levels |
 | twotone | conv with two tones at 433.92 and 434.32 MHz, -30 dBm available each, 5.35 us | gain_db, iip3_dbm, iip2_dbm |
 | noise | settled LO transient, then .noise of core and load at two frozen LO states | nf_dsb_1m_db, nf_dsb_10k_db, edge shares, T/2 state |
 | lodrv | whole IP for 250 ns, duty error of each pair from its crossing phases | duty_err_a_ps, duty_err_b_ps, crossing level, slew |
@@ -422,8 +422,9 @@ fast_hot (ff, 1.98 V, 85 C, res and cap low). benches/crossings.toml holds four 
 | trim | command: tables, gates at codes -4, 0 and +3 of each pair, the code search on the model and its confirmation at the joint code | iip2_untrimmed_dbm, iip2_trimmed_dbm, code_a, code_b, if_offset_mv |
 
 The project's own rows in signoff/tansy_mixer.toml hold the least Vds of M1 and M2 at 0.1 V or more
-at every corner and both ranges, at code 0 and with both pairs at -4 and at +3, and each pair's
-duty-error sigma over 40 samples at 2 ps or less. The 20 mismatch samples
+at every corner and both ranges, at code 0 and with both pairs at -4 and at +3, the switch margin
+(Vds less Vdsat of the on switches over the flat part of their on half) at 0.05 V or more at every
+corner and both ranges, and each pair's duty-error sigma over 40 samples at 2 ps or less. The 20 mismatch samples
 of the least Vds are kept out of CI for their time and recorded by `make corners`.
 
 The measurement scripts are tested on synthetic waveforms with known answers (two-tones through a known
