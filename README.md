@@ -39,41 +39,42 @@ RANGE -----+ 60/200 uA   |
 
 ## Results
 
-The tables below are from `signoff run` of both configurations in `.ci/run` on a clean clone of commit
-f426e35. signoff/tansy_core.toml ended SIGNOFF PASS and signoff/tansy_mixer.toml SIGNOFF OPEN, with
-only the trim rows open (signoff/pending). tansy_core is simulated from its extracted layout (Magic,
-capacitance only) in every row, and tansy_load and tansy_lodrv from their schematics with estimated
-wire loads. signoff labels the whole-IP rows "met on the schematic", and its last line names tansy_load
-and tansy_lodrv as the cells simulated from schematics. The noise figures are estimates from .noise.
-The model's figures come from tables and gate waveforms that the model and trim benches extract at
-their own corner and sample from the same netlists.
+The table below is from `signoff run` of signoff/tansy_mixer.toml in `.ci/run` on a clean clone of
+commit d373b3d, with an empty HOME. signoff/tansy_core.toml ended SIGNOFF PASS there. In
+tansy_mixer every row outside signoff/pending was met, the trim rows missed, and the two corner trim
+rows stopped at fast_hot sample 2 (signoff/pending). tansy_core is simulated from its extracted layout
+(Magic, capacitance only) in every row, and tansy_load and tansy_lodrv from their schematics with
+estimated wire loads, which is why signoff labels the whole-IP rows "met on the schematic". The noise
+figures are estimates from .noise. The model's figures come from tables and gate waveforms that the
+model and trim benches extract at their own corner and sample from the same netlists.
 
 | Row | Limit | Worst | Where | Range over corners | From | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.62 dB | tt | | extracted core | met |
-| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.58 dB | fast_hot | 11.58 to 13.43 | extracted core | met |
-| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.22 dB | fast_hot | 14.22 to 17.30 | extracted core | met |
-| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.104 mW | tt | | extracted core | met |
-| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.856 mW | tt | | extracted core | met |
-| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.25 dB | fast_hot | 12.07 to 14.25 | extracted core | met |
-| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 21.46 dB | fast_hot | 20.58 to 21.46 | extracted core | met |
-| IIP3, hi (iip3_hi) | at least -14 dBm | -4.65 dBm | slow_cold | -4.65 to -2.34 | model | met |
-| Model against transistors, gain, hi (model_gain_hi) | at most 1 dB | 0.058 dB | fast_hot | 0.044 to 0.058 | model, extracted core | met |
-| Model against transistors, gain, lo (model_gain_lo) | at most 1 dB | 0.293 dB | fast_hot | 0.165 to 0.293 | model, extracted core | met |
-| IIP2 after trim, hi, 20 samples at tt (iip2_trim_hi) | at least 50 dBm | 35.08 dBm | tt sample 10 | 35.08 to 88.35 | model | open |
-| IIP2 after trim, lo, 20 samples at tt (iip2_trim_lo) | at least 50 dBm | 21.02 dBm | tt sample 11 | 21.02 to 51.58 | model | open |
-| Same, hi, 20 samples at slow_cold and fast_hot (iip2_trim_corners_hi) | at least 50 dBm | 24.40 dBm | slow_cold sample 10 | 24.40 to 93.05, fast_hot worst 42.61 | model | open |
-| Same, lo, 20 samples at slow_cold and fast_hot (iip2_trim_corners_lo) | at least 50 dBm | 16.12 dBm | slow_cold sample 17 | 16.12 to 66.61, fast_hot worst 34.56 | model | open |
-| LO start-up (lo_startup) | at most 1000 ns | 474 ns | slow_cold | 220 to 474 | extracted core | met |
-| Squarer loop phase margin (lo_stability) | at least 60 deg | 65.2 deg | fast_hot | 65.2 to 68.3 | schematic (LO driver) | met |
-| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.797 | extracted core | met |
-| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | extracted core | met |
-| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.154 V | slow_cold hi | 0.154 to 0.796 | extracted core | met |
-| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.48 ps | tt | | extracted core | met |
-| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.62 ps | tt | | extracted core | met |
+| Conversion gain, hi, tt alone (function_tt) | at least 10 dB | 12.76 dB | tt | | extracted core | met |
+| Conversion gain, hi, every corner (gain_hi) | at least 10 dB | 11.66 dB | fast_hot | 11.66 to 13.62 | extracted core | met |
+| Conversion gain, lo, every corner (gain_lo) | at least 10 dB | 14.33 dB | fast_hot | 14.33 to 17.51 | extracted core | met |
+| Supply power, hi, tt (power_hi) | at most 1.5 mW | 1.106 mW | tt | | extracted core | met |
+| Supply power, lo, tt (power_lo) | at most 1.0 mW | 0.861 mW | tt | | extracted core | met |
+| DSB NF at 1 MHz, hi (nf_1m), estimate | at most 16 dB | 14.64 dB | fast_hot | 12.16 to 14.64 | extracted core | met |
+| DSB NF at 10 kHz, hi (nf_10k, stretch), estimate | at most 25 dB | 23.73 dB | fast_hot | 21.03 to 23.73 | extracted core | met |
+| IIP3, hi (iip3_hi) | at least -14 dBm | -4.63 dBm | slow_cold | -4.63 to -2.03 | model | met |
+| Model against transistors, gain, hi (model_gain_hi) | at most 1 dB | 0.095 dB | slow_cold | 0.086 to 0.095 | model, extracted core | met |
+| Model against transistors, gain, lo (model_gain_lo) | at most 1 dB | 0.304 dB | slow_cold | 0.214 to 0.304 | model, extracted core | met |
+| IIP2 after trim, hi, 20 samples at tt (iip2_trim_hi) | at least 50 dBm | 37.53 dBm | tt sample 11 | 37.53 to 89.33 | model | open |
+| IIP2 after trim, lo, 20 samples at tt (iip2_trim_lo) | at least 50 dBm | 22.13 dBm | tt sample 11 | 22.13 to 58.36 | model | open |
+| Same, hi, 20 samples at slow_cold and fast_hot (iip2_trim_corners_hi) | at least 50 dBm | not measured | fast_hot sample 2 stopped | | model | open |
+| Same, lo, 20 samples at slow_cold and fast_hot (iip2_trim_corners_lo) | at least 50 dBm | not measured | fast_hot sample 2 stopped | | model | open |
+| LO start-up (lo_startup) | at most 1000 ns | 586 ns | slow_cold | 297 to 586 | extracted core | met |
+| Squarer loop phase margin (lo_stability) | at least 60 deg | 69.6 deg | fast_hot | 69.6 to 71.8 | schematic (LO driver) | met |
+| Least Vds of M1, M2, both ranges (headroom) | at least 0.1 V | 0.241 V | slow_cold hi | 0.241 to 0.738 | extracted core | met |
+| Same, both pairs at code -4 (headroom_codes_low) | at least 0.1 V | 0.241 V | slow_cold hi | 0.241 to 0.737 | extracted core | met |
+| Same, both pairs at code +3 (headroom_codes_high) | at least 0.1 V | 0.241 V | slow_cold hi | 0.241 to 0.737 | extracted core | met |
+| Switch Vds less Vdsat, both ranges (switch_margin) | at least 0.05 V | 0.087 V | slow_cold lo | 0.087 to 0.310 | extracted core | met |
+| Duty-error sigma of pair A, 40 samples at tt (lo_duty_a) | at most 2 ps | 1.87 ps | tt | | extracted core | met |
+| Duty-error sigma of pair B, 40 samples at tt (lo_duty_b) | at most 2 ps | 1.76 ps | tt | | extracted core | met |
 
-The model bench at each corner and range, in the same run (model against its own transistor run of the
-conv deck, extracted core):
+The model bench at each corner and range, in the sign-off run of commit f426e35 before the rail (model
+against its own transistor run of the conv deck, extracted core):
 
 | Corner, range | Model gain | Transistor gain | Model IIP3 | Model IIP2, no mismatch | LO states with no quasi-static solution |
 |---|---|---|---|---|---|
@@ -89,11 +90,10 @@ A model bench run took 34 to 41 s of extraction and 1.4 to 2.0 s for the model t
 (extraction, five model two-tones and the confirmation at the joint code) took 64 to 95 s at tt, 60 to
 87 s at slow_cold and 63 to 103 s at fast_hot, against the plan's 90 s a sample.
 
-The drawn core alone (signoff/tansy_core.toml): zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match, and the tail current within 2.03% to 2.53% of 200 uA (hi) and 60 uA
-(lo) at every corner against the 10% limit. The planted layout fault is caught by LVS. On the redrawn
-core with W 8 um switches and TAIL near 0.16 V, `make core` ends SIGNOFF PASS with the tail current
-within 2.99% to 3.98%.
+The drawn core alone (signoff/tansy_core.toml, the same clean-clone run): zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match, and the tail current within 2.99% to 3.98% of
+200 uA (hi) and 60 uA (lo) at every corner against the 10% limit (2.03% to 2.53% before TAIL moved to
+0.16 V). The planted layout fault is caught by LVS.
 
 ### Recorded runs
 
