@@ -24,6 +24,7 @@ import numpy as np
 
 from measure import bench, rawfile
 from measure.im2 import plot_run
+from measure.lowave import code_label
 from measure.spectrum import MeasureError
 from . import extract, model
 from .model import LO, RF1, RF2, SETTLE, STOP, tone_amplitude
@@ -142,7 +143,7 @@ def full(folder, settings, timing):
     for pair in "ab":
         for code in CODES:
             point = points[(code, 0) if pair == "a" else (0, code)]
-            label = f"m{-code}" if code < 0 else f"p{code}"
+            label = code_label(code)
             figures[f"im2_{pair}_{label}_re_uv"] = point.im2.real * 1e6
             figures[f"im2_{pair}_{label}_im_uv"] = point.im2.imag * 1e6
     with open(folder / "grid.csv", "w") as stream:

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from measure import bench
+from measure.lowave import code_label
 from .records import collect, order
 
 CODES = tuple(range(-4, 4))
@@ -16,7 +17,7 @@ def pair_im2(figures, pair):
     """IM2 phasors (uV) of one pair over its eight codes, the other pair at 0."""
     values = []
     for code in CODES:
-        label = f"m{-code}" if code < 0 else f"p{code}"
+        label = code_label(code)
         values.append(complex(figures[f"im2_{pair}_{label}_re_uv"], figures[f"im2_{pair}_{label}_im_uv"]))
     return np.array(values)
 
