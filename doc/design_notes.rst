@@ -292,7 +292,6 @@ Drawn core
 - **Core bench read before VB settled.** The first core bench read 150 uA at hi and 1 nA at lo after 2 us.
   VB charges the two 10 pF input capacitors through the 24 kohm bias resistors from the replica's
   10 uA (3 uA at lo), so at lo the pair was still off. The bench now reads the current from 18 to 20 us.
-  The product has the same start-up time behind AC coupling of that size.
 - **Rs as series segments.** In the kit's model each series segment of res_high_po adds a head of about
   115 ohm at w 2.85 um, so two series halves of Rs would simulate about 497 ohm instead of 354 ohm on
   the extracted netlist while LVS, which sums the lengths, still passed. Rs1 and Rs2 are now each two

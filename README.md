@@ -137,7 +137,7 @@ is still to be taken (signoff/pending, ci_time).
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| RFP, RFN | input | RF to the transconductor gates, biased on chip to VB through 24 kohm each. AC-couple the source. |
+| RFP, RFN | input | RF to the transconductor gates, biased on chip to VB through 24 kohm each. AC-couple the source. After power-up VB charges the coupling capacitors through these resistors, fed by the replica's 10 uA at hi and 3 uA at lo, so the gain comes up only once they have charged. That takes longer with larger capacitors and about three times longer at lo, and lo_startup does not include it. With 10 pF a side, the core bench (benches/core.sp) in its first form read the tail 2 us after power-up and found 1 nA at lo (doc/design_notes.rst). |
 | LOP, LON | input | LO, differential sine at 431.92 MHz, 0.3 V peak per side nominal, from 50 ohm. AC-coupled on chip. |
 | IFP, IFN | output | IF, the load nodes. Specified with 1 pF on each. |
 | IREF | input | 10 uA reference current into the pin. Without it the IP draws only leakage. |
