@@ -123,12 +123,12 @@ says otherwise.
 | `make im2-groups` (runs/im2_groups.txt) | model, tt in both ranges and slow_cold hi. Untrimmed IM2 sigma 83.5 uV (tt hi), 748.5 uV (tt lo) and 269.9 uV (slow_cold hi), of which switch pair A 55.5, pair B 62.1, the load pair 47.9, the LO chain 14.8 and M1 with M2 0.44 uV at tt hi. A switch threshold offset gives 8.6 to 8.8 uV of IM2 per mV at tt hi and a 1% load mismatch 75.7 uV. The trim reaches 0.046 of the untrimmed sigma at tt hi (codes +3, +3). Of the three levers a gate high level 250 mV lower does best (0.086 at tt hi, 0.164 at tt lo, 0.069 at slow_cold hi) but costs up to 203 mV of D1. Four times the load area and 0.1 V more drain level for M1 barely move the ratio. tt lo sample 6 left the tables in its group runs and has no attribution |
 | `make gate-level` (runs/gate_level.txt) | a study with controlled sources at the quad's gates, nominal extracted core. A fourfold slowed LOAP fall moves the IM2 by 457 to 478 uV at tt hi from VDD to 200 mV below it (347 uV at 300 mV), by 90 uV at VDD rising to 294 uV at tt lo, and by 94 to 341 uV at slow_cold lo, always near 177 deg. At slow_cold hi it falls from 623 uV at VDD to 135 uV at 150 mV below and changes sign between 150 and 200 mV, below the 77 mV at which M1 and M2 reach 0.1 V under conv's drive. By BSIM4 Vdsat under conv's drive the on switches are already 71 to 128 mV out of triode at VDD in all four cases, and under the -30 dBm two-tone swing they reach 50 mV at 61 (tt hi), 149 (tt lo), 112 (slow_cold hi) and 226 mV (slow_cold lo) below VDD. Levels chosen for the largest authority over +-30 mV within the headroom: 120 mV (tt hi), 270 mV (tt lo, the lowest level run), 30 mV (slow_cold hi, set by M1) and 255 mV (slow_cold lo) below VDD. The model leaves its switch tables' IF grid at slow_cold lo from 50 mV below VDD. 10251 s of transistor runs, about 64 min of wall time over two commands on 3 cores with other work on the machine, about 22 min on 8 |
 | `make headroom` (runs/headroom.txt) | study, finals on an ideal rail, extracted core of this circuit (W 8 um switches, TAIL near 0.16 V). M1 and M2 keep 0.1 V in hi down to 170 mV below VDD at slow_cold, 232 mV at ff with res high, 85 C, 1.62 V and 251 mV at ss with res high, and 300 mV or more at the other corners and in lo; the codes -4 and +3 move this by under 1 mV. 20 samples at slow_cold hi, 100 mV below VDD: 0.131 to 0.205 V. IIP3 -3.35 dBm (slow_cold) and -5.25 dBm (ss res high hot). Gain at ff res high hot with the gates at VDD 9.78 dB (hi) and 7.37 dB (lo) |
-`.ci/run` took 3049 s (51 min) on 8 cores for commit d373b3d, tests and both sign-off runs included,
-with `make corners RANGE=hi` sharing the machine for its first 17 minutes, so the figure is not that of
-an idle machine. It exited 0, with tansy_core SIGNOFF PASS and tansy_mixer SIGNOFF OPEN. The spec check
-of tansy_mixer took 2738 s of it. Commit f426e35, before the rail and the wider switch-table grid, took
-1874 s on an idle machine. The run is over the 45 minutes asked of this stage, and an idle-machine time
-is still to be taken (signoff/pending, ci_time).
+`.ci/run` took 3093 s (52 min) on 8 cores of an otherwise idle machine, on a clean clone of commit
+ed912a0 (the circuits of d373b3d) with an empty HOME, tests and both sign-off runs included. It exited 0,
+with tansy_core SIGNOFF PASS and tansy_mixer SIGNOFF OPEN. The 248 tests took 80 s, and the spec check
+and fault check of tansy_mixer 2689 s and 246 s. Commit f426e35, before the rail and the wider
+switch-table grid, took 1874 s on an idle machine. The run is over the 45 minutes asked of this stage
+and the 30-minute aim (signoff/pending, ci_time).
 
 ![Shift of each pair's crossing against its code at tt](doc/lowave_tt.png)
 
